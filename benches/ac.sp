@@ -22,7 +22,7 @@ wrdata response.txt zt
 meas ac zt_mid find zt at=50e6
 let znorm = zt / zt_mid
 meas ac zt_max max zt
-meas ac f_high when znorm=0.70710678 fall=last
+meas ac f_high when znorm=0.70710678 fall=1 from=50e6
 meas ac f_low when znorm=0.70710678 rise=1
 
 * peaking counts the balancing loop's low-frequency bump too; the mid-band point itself

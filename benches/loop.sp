@@ -5,11 +5,10 @@ loop gains of the tia and the balancing loop at a 12 uA mean
 .include benches/tester.sp
 .include benches/logic_idle.sp
 
-* receiver from its leaf cells, with a probe in each loop
+* receiver around the core, with a probe in each loop
+.include cells/core.sp
 vsupply vdd 0 {vdd}
-xsignal pd fb tia_p vcas vdd 0 tia_half
-xdummy_half pdd pdd tia_n vcas vdd 0 tia_half
-xbalance lpp lpn freeze pd pdd vbp vbn vdd 0 balance_gm
+xcore pd pdd fb pdd tia_p tia_n lpp lpn freeze vcas vbp vbn vdd 0 core
 xbuffer tia_p tia_n outp outn vbn vbp vdd 0 buffer
 xlowpass lowpass_in outn lpp lpn 0 balance_lpf
 xinjector iref code0 code1 pd pdd vdd 0 injector

@@ -1,6 +1,6 @@
 .subckt basepeak vdd vss pd pdd outp outn iref freeze code0 code1
 
-xcore pd pdd tia_p tia_n lpp lpn freeze vcas vbp vbn vdd vss core
+xcore pd pdd pd pdd tia_p tia_n lpp lpn freeze vcas vbp vbn vdd vss core
 xbuffer tia_p tia_n outp outn vbn vbp vdd vss buffer
 xlowpass outp outn lpp lpn vss balance_lpf
 xinjector iref code0 code1 pd pdd vdd vss injector

@@ -1,8 +1,8 @@
-.subckt core pd pdd tia_p tia_n lpp lpn freeze vcas vbp vbn vdd vss
+.subckt core pd pdd fbp fbn tia_p tia_n lpp lpn freeze vcas vbp vbn vdd vss
 
 * signal and dummy halves
-xsignal pd pd tia_p vcas vdd vss tia_half
-xdummy pdd pdd tia_n vcas vdd vss tia_half
+xsignal pd fbp tia_p vcas vbp vdd vss tia_half
+xdummy pdd fbn tia_n vcas vbp vdd vss tia_half
 
 * balancing transconductor
 xbalance lpp lpn freeze pd pdd vbp vbn vdd vss balance_gm

@@ -1,19 +1,22 @@
-.subckt tia_half in fb out vcas vdd vss
+.subckt tia_half in fb out vcas vbp vdd vss
 
 * gain stage
-xmcs drain in vss vss sky130_fd_pr__nfet_01v8_lvt w=68 l=0.15 nf=10 ad=9.86 as=11.83 pd=70.9 ps=85.1
-* lvt for a low input level, so RL drops 1.1 V; gm 10 mS at 0.5 mA
-xmcas out vcas drain vss sky130_fd_pr__nfet_01v8 w=68 l=0.15 nf=10 ad=9.86 as=11.83 pd=70.9 ps=85.1
+xmcs drain in vss vss sky130_fd_pr__nfet_01v8_lvt w=68 l=0.15 nf=8 ad=9.86 as=12.32 pd=70.3 ps=87.9
+* lvt for a low input level; gm near 11 mS at 0.6 mA
+xmcas out vcas drain vss sky130_fd_pr__nfet_01v8 w=68 l=0.15 nf=8 ad=9.86 as=12.32 pd=70.3 ps=87.9
 * same density as the common-source device; hides its gate-drain capacitance from RF
 
 * loads
-xrl vdd out vss sky130_fd_pr__res_high_po w=1.41 l=9
-* 2.3 kOhm, sets 0.5 mA and A0 with RF loading
-xrf out fb vss sky130_fd_pr__res_high_po w=1.41 l=10.4
-* 2.6 kOhm, transimpedance and the damping floor
-* fb is its own port only so the loop bench can open RF; core ties it to in
-xcl out vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-* 300 fF output pole, centres fn between slow 85 C and fast -20 C
+xsrc out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=103 ps=120.1
+* 24 vbp units, 0.36 mA at typical; its share of the current does not follow the supply
+* and rises with temperature, which narrows the spread of the natural frequency
+xrl vdd out vss sky130_fd_pr__res_high_po w=1.41 l=18
+* 4.6 kOhm carries the rest, 0.18 to 0.36 mA from slow to fast, and sets A0 with RF
+xrf out fb vss sky130_fd_pr__res_high_po w=1.41 l=11.5
+* 2.9 kOhm, transimpedance and the damping floor
+* fb is its own port only so the loop bench can open RF; core brings it out
+xcl out vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* 0.25 pF output pole; out is the top plate, so the bottom plate's substrate capacitance stays off it
 
 * wiring
 cw_in in vss 5f
