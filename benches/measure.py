@@ -185,14 +185,13 @@ def first_crossing(time, signal, level):
 def settle_time(time, current, settled, fraction=0.9, tolerance=0.1):
     """Time after which a bias current stays at or above 90% of its operating-point value.
 
-    The run must end within 10% of that value, so a bias that never leaves its zero-current
-    state fails instead of reading as an instant start.
+    A run that does not end within 10% of that value has not started, and reads infinite,
+    so a bias stuck in its zero-current state fails instead of reading as an instant start.
     """
     if not settled > 0:
         raise MeasurementError("the operating point has no bias current (%g A)" % settled)
     if abs(current[-1] / settled - 1) > tolerance:
-        raise MeasurementError("the bias current ends at %.3g A against %.3g A at the operating point"
-                               % (current[-1], settled))
+        return math.inf
     low = np.flatnonzero(current < fraction * settled)
     if len(low) == 0:
         return float(time[0])
@@ -241,3 +240,52 @@ def noise_contributors(values, transimpedance):
         groups[instance] = groups.get(instance, 0.0) + value ** 2
     ranked = sorted(((total ** 0.5 / transimpedance, instance) for instance, total in groups.items()), reverse=True)
     return [(instance, noise) for noise, instance in ranked]
+
+
+def normalised(frequency, gain, point):
+    """Magnitude of a swept response over its value at the mid-band point."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(gain))
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("the sweep's frequencies do not rise")
+    if not np.all(np.isfinite(magnitude)):
+        raise MeasurementError("the response holds a value that is not a number")
+    middle = gain_at(frequency, magnitude, point)
+    if not middle > 0:
+        raise MeasurementError("no response at %g Hz" % point)
+    return frequency, magnitude / middle
+
+
+def bandwidth(frequency, gain, point):
+    """First frequency above the mid-band point where the response falls through -3 dB.
+
+    A response that dips below -3 dB and recovers reads its first crossing, since the data
+    between the dip and the later peak would be lost.
+    """
+    frequency, relative = normalised(frequency, gain, point)
+    level = 1 / math.sqrt(2)
+    above = np.flatnonzero(frequency > point)
+    below = above[relative[above] < level]
+    if len(below) == 0:
+        raise MeasurementError("the response never falls 3 dB above %g Hz" % point)
+    index = below[0]
+    if index == 0:
+        raise MeasurementError("the sweep starts above the mid-band point")
+    return float(np.exp(crossing(np.log(frequency), relative, index, level)))
+
+
+def low_cutoff(frequency, gain, point):
+    """Highest frequency below the mid-band point where the response is 3 dB down."""
+    frequency, relative = normalised(frequency, gain, point)
+    level = 1 / math.sqrt(2)
+    under = np.flatnonzero((frequency < point) & (relative < level))
+    if len(under) == 0:
+        raise MeasurementError("the response is never 3 dB down below %g Hz" % point)
+    index = under[-1] + 1
+    return float(np.exp(crossing(np.log(frequency), relative, index, level)))
+
+
+def peaking_db(frequency, gain, point):
+    """Largest rise of the response above its mid-band value, anywhere in the sweep; 0 when flat."""
+    _, relative = normalised(frequency, gain, point)
+    return float(20 * np.log10(max(relative.max(), 1.0)))

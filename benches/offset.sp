@@ -17,6 +17,12 @@ echo "mc_gate_dark_top_margin_v = $&mc_gate_dark_top_margin_v"
 let dark = abs(offset_dark_mv)
 set worst = $&dark
 
+* mc must keep conducting in the dark, or the ota rails and the offset is lost
+let mc_dark_ua = @m.xdut.xcore.xbalance.xmc.msky130_fd_pr__pfet_01v8[id] * 1e6
+let md_dark_ua = @m.xdut.xcore.xbalance.xmd.msky130_fd_pr__pfet_01v8[id] * 1e6
+echo "mc_dark_ua = $&mc_dark_ua"
+echo "md_dark_ua = $&md_dark_ua"
+
 alter iphoto dc = 12u
 op
 let offset_light_mv = (v(outp) - v(outn)) * 1e3

@@ -10,4 +10,7 @@ xbias vdd vss vbn vbp vcas bias
 cw_tia_p tia_p vss 5f
 cw_tia_n tia_n vss 5f
 cw_vbn vbn vss 10f
+* joins of each rf input end to its tia input, outside the drawn core
+cw_pd_join pd vss 1f
+cw_pdd_join pdd vss 1f
 .ends basepeak

@@ -6,7 +6,10 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHARGE = 1.602176634e-19
+BOLTZMANN = 1.380649e-23
 POLE = 1 / (2 * np.pi * 1e3 * 352e-15)
+SERIES = 100.0
+JUNCTION = 150e-15
 
 DECK = """photodiode noise into a short
 .temp {temp}
@@ -42,15 +45,33 @@ def run(tmp_path, ngspice, temp, mean):
     return np.loadtxt(tmp_path / "signal.txt"), np.loadtxt(tmp_path / "dummy.txt")
 
 
+def junction_share(frequency):
+    """Share of the series resistor's noise that reaches the short, and of the photocurrent that does not.
+
+    The junction capacitance closes the resistor's noise loop, so its 4kT/R shows only near
+    1 / (2 pi R Cj), about 10 GHz.
+    """
+    product = (2 * np.pi * frequency * SERIES * JUNCTION) ** 2
+    return product / (1 + product)
+
+
+def resistor_density(frequency, temp):
+    return 4 * BOLTZMANN * (temp + 273.15) / SERIES * junction_share(frequency)
+
+
 @pytest.mark.parametrize("temp", [-20, 27, 85])
 @pytest.mark.parametrize("mean", [2e-6, 12e-6])
-def test_noise_is_shot_noise_of_the_mean_shaped_by_the_pole(tmp_path, ngspice, temp, mean):
+def test_noise_is_shot_noise_shaped_by_the_poles_plus_the_series_resistor(tmp_path, ngspice, temp, mean):
     signal, _ = run(tmp_path, ngspice, temp, mean)
     frequency, density = signal[:, 0], signal[:, 1] ** 2
-    expected = 2 * CHARGE * mean / (1 + (frequency / POLE) ** 2)
-    assert np.allclose(density, expected, rtol=0.01)
+    shot = 2 * CHARGE * mean / (1 + (frequency / POLE) ** 2) * (1 - junction_share(frequency))
+    expected = shot + resistor_density(frequency, temp)
+    assert np.allclose(density, expected, rtol=0.01, atol=0)
 
 
-def test_dummy_adds_no_noise(tmp_path, ngspice):
-    _, dummy = run(tmp_path, ngspice, 85, 12e-6)
-    assert np.all(dummy[:, 1] ** 2 < 1e-6 * 2 * CHARGE * 12e-6)
+@pytest.mark.parametrize("temp", [-20, 27, 85])
+def test_dummy_is_its_series_resistor_alone(tmp_path, ngspice, temp):
+    _, dummy = run(tmp_path, ngspice, temp, 12e-6)
+    frequency, density = dummy[:, 0], dummy[:, 1] ** 2
+    assert np.allclose(density, resistor_density(frequency, temp), rtol=0.01, atol=0)
+

@@ -20,11 +20,10 @@ def test_first_order_rise_reaches_ninety_percent_at_tau_ln10():
     assert measure.settle_time(time, current, 10e-6) == pytest.approx(1e-6 + 0.2e-6 * np.log(10), rel=1e-3)
 
 
-def test_stuck_bias_fails_instead_of_starting_at_once():
+def test_stuck_bias_never_settles_instead_of_starting_at_once():
     time = np.linspace(0, 5e-6, 2001)
     leakage = 1e-12 * time / time[-1]
-    with pytest.raises(measure.MeasurementError):
-        measure.settle_time(time, leakage, 10e-6)
+    assert measure.settle_time(time, leakage, 10e-6) == float("inf")
 
 
 def test_overshoot_counts_until_the_last_dip():
@@ -76,6 +75,30 @@ def test_slower_case_is_reported(tmp_path, slow_case):
 def test_missing_run_fails(tmp_path):
     np.savetxt(tmp_path / "startup_op.txt", [[0.0, 10e-6, 10e-6]])
     write_case(tmp_path, "ramp", 0.9e-6, 0.1e-6, 0.1e-6, True)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "t_start_us" not in result.stdout
+
+
+def test_stuck_held_run_reads_above_the_limit(tmp_path):
+    np.savetxt(tmp_path / "startup_op.txt", [[0.0, 10e-6, 10e-6]])
+    write_case(tmp_path, "ramp", 0.9e-6, 0.1e-6, 0.1e-6, True)
+    write_case(tmp_path, "held", 10e-9, 0.1e-6, 0.1e-6, False)
+    stuck = np.loadtxt(tmp_path / "startup_held.txt")
+    stuck[:, 2:] = 1e-12
+    np.savetxt(tmp_path / "startup_held.txt", stuck)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "t_start_us") == pytest.approx(5.0 - 0.01, rel=1e-3)
+    assert "not settled" in result.stdout
+
+
+def test_run_shorter_than_the_limit_fails(tmp_path):
+    np.savetxt(tmp_path / "startup_op.txt", [[0.0, 10e-6, 10e-6]])
+    write_case(tmp_path, "ramp", 0.9e-6, 0.1e-6, 0.1e-6, True)
+    write_case(tmp_path, "held", 10e-9, 0.1e-6, 0.1e-6, False)
+    short = np.loadtxt(tmp_path / "startup_held.txt")
+    np.savetxt(tmp_path / "startup_held.txt", short[short[:, 0] < 1.5e-6])
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "t_start_us" not in result.stdout

@@ -1,0 +1,24 @@
+import os
+import sys
+
+import measure
+
+MIDBAND = 50e6
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    data = measure.read_columns(os.path.join(folder, "response.txt"), 2)
+    frequency, gain = data[:, 0], data[:, 1]
+    midband = measure.gain_at(frequency, gain, MIDBAND)
+    print("zt_dbohm = %.4f" % (20 * measure.math.log10(midband)))
+    print("bw_ghz = %.5f" % (measure.bandwidth(frequency, gain, MIDBAND) / 1e9))
+    print("peaking_db = %.4f" % measure.peaking_db(frequency, gain, MIDBAND))
+    print("lowcut_mhz = %.5f" % (measure.low_cutoff(frequency, gain, MIDBAND) / 1e6))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasurementError as error:
+        sys.exit("ac: %s" % error)
