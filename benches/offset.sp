@@ -5,6 +5,12 @@ vsupply vdd 0 {vdd}
 .include benches/logic_idle.sp
 iphoto 0 light dc 0
 
+* copies of mc's and md's source resistors, read for their value at this corner
+vmc_copy mc_copy 0 0.025
+xmc_copy mc_copy 0 0 sky130_fd_pr__res_high_po w=0.35 l=3.5
+vmd_copy md_copy 0 0.12
+xmd_copy md_copy 0 0 sky130_fd_pr__res_high_po w=0.35 l=22
+
 .control
 * mc's gate against the ota's output range, 0.4 v to vdd - 0.3 v
 op
@@ -18,8 +24,9 @@ let dark = abs(offset_dark_mv)
 set worst = $&dark
 
 * mc must keep conducting in the dark, or the ota rails and the offset is lost
-let mc_dark_ua = @m.xdut.xcore.xbalance.xmc.msky130_fd_pr__pfet_01v8[id] * 1e6
-let md_dark_ua = @m.xdut.xcore.xbalance.xmd.msky130_fd_pr__pfet_01v8[id] * 1e6
+* read from the drop across each source resistor, since extraction renames the devices
+let mc_dark_ua = (v(vdd) - v(xdut.xcore.xbalance.mc_source)) * (-i(vmc_copy) / 0.025) * 1e6
+let md_dark_ua = (v(vdd) - v(xdut.xcore.xbalance.md_source)) * (-i(vmd_copy) / 0.12) * 1e6
 echo "mc_dark_ua = $&mc_dark_ua"
 echo "md_dark_ua = $&md_dark_ua"
 
