@@ -7,8 +7,8 @@ iphoto 0 light dc {imean} ac 1
 
 .control
 op
-* mc's gate against the ota's output range, 0.4 v to vdd - 0.3 v
-let mc_gate_v = v(xdut.xcore.xbalance.hold)
+* mc's gate against the ota's output range, 0.4 v to vdd - 0.3 v; flat names, since core is extracted
+let mc_gate_v = v(xdut.xcore.xbalance_hold)
 let mc_gate_top_margin_v = v(vdd) - 0.3 - mc_gate_v
 let mc_gate_bottom_margin_v = mc_gate_v - 0.4
 echo "mc_gate_v = $&mc_gate_v"

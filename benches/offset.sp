@@ -15,7 +15,7 @@ xmd_copy md_copy 0 0 sky130_fd_pr__res_high_po w=0.35 l=22
 * mc's gate against the ota's output range, 0.4 v to vdd - 0.3 v
 op
 let offset_dark_mv = (v(outp) - v(outn)) * 1e3
-let mc_gate_dark_v = v(xdut.xcore.xbalance.hold)
+let mc_gate_dark_v = v(xdut.xcore.xbalance_hold)
 echo "offset_dark_mv = $&offset_dark_mv"
 let mc_gate_dark_top_margin_v = v(vdd) - 0.3 - mc_gate_dark_v
 echo "mc_gate_dark_v = $&mc_gate_dark_v"
@@ -25,15 +25,15 @@ set worst = $&dark
 
 * mc must keep conducting in the dark, or the ota rails and the offset is lost
 * read from the drop across each source resistor, since extraction renames the devices
-let mc_dark_ua = (v(vdd) - v(xdut.xcore.xbalance.mc_source)) * (-i(vmc_copy) / 0.025) * 1e6
-let md_dark_ua = (v(vdd) - v(xdut.xcore.xbalance.md_source)) * (-i(vmd_copy) / 0.12) * 1e6
+let mc_dark_ua = (v(vdd) - v(xdut.xcore.xbalance_mc_source)) * (-i(vmc_copy) / 0.025) * 1e6
+let md_dark_ua = (v(vdd) - v(xdut.xcore.xbalance_md_source)) * (-i(vmd_copy) / 0.12) * 1e6
 echo "mc_dark_ua = $&mc_dark_ua"
 echo "md_dark_ua = $&md_dark_ua"
 
 alter iphoto dc = 12u
 op
 let offset_light_mv = (v(outp) - v(outn)) * 1e3
-let mc_gate_light_v = v(xdut.xcore.xbalance.hold)
+let mc_gate_light_v = v(xdut.xcore.xbalance_hold)
 echo "offset_light_mv = $&offset_light_mv"
 let mc_gate_light_bottom_margin_v = mc_gate_light_v - 0.4
 echo "mc_gate_light_v = $&mc_gate_light_v"

@@ -103,19 +103,4 @@ xreplicasink3 replica_foot vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1
 xreplicasink4 replica_foot vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xreplicasink5 replica_foot vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wiring
-cw_folda folda vss 3f
-cw_foldb foldb vss 3f
-cw_mirror mirror vss 3f
-cw_out out vss 3f
-cw_hold hold vss 4f
-cw_tail tail vss 3f
-cw_ncas ncas vss 2f
-cw_dummy_gate dummy_gate vss 2f
-cw_md_gate md_gate vss 2f
-cw_mc_source mc_source vss 1f
-cw_md_source md_source vss 1f
-cw_pd pd vss 1f
-cw_pdd pdd vss 1f
-
 .ends balance_gm

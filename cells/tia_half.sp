@@ -18,10 +18,4 @@ xrf out fb vss sky130_fd_pr__res_high_po w=1.41 l=11.5
 xcl out vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * 0.25 pF output pole; out is the top plate, so the bottom plate's substrate capacitance stays off it
 
-* wiring
-cw_in in vss 5f
-cw_out out vss 10f
-cw_drain drain vss 3f
-cw_bridge fb out 2f
-* the 2 fF allowed from pd to tia_p, so the corners are judged with it
 .ends tia_half

@@ -1,0 +1,911 @@
+import os
+from contextlib import contextmanager
+
+import klayout.db as db
+
+root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+DIFF, TAP, POLY, LICON, NPC = (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
+LI, MCON, MET1, VIA1, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
+VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+NWELL, NSDM, PSDM, LVTN = (64, 20), (93, 44), (94, 20), (125, 44)
+RPM, RESBODY = (86, 20), (66, 13)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+STRIP = 0.40
+# magic keeps a standard-vt gate 0.415 um from lvtn, so a drain strip between the two kinds is wider
+DRAIN_STRIP = 0.60
+JUNCTION = 0.30
+GRID = 0.005
+
+
+def read_cell(name):
+    devices = {}
+    inside = False
+    with open(os.path.join(root, "cells", name + ".sp")) as deck:
+        for line in deck:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                inside = words[1] == name
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside and words[0][0].lower() == "x":
+                params = dict(w.split("=") for w in words if "=" in w)
+                nodes = [w for w in words[1:] if "=" not in w]
+                devices[words[0].lower()] = {
+                    "nodes": nodes[:-1],
+                    "model": nodes[-1],
+                    **{k: float(v) for k, v in params.items()},
+                }
+    return devices
+
+
+tia = read_cell("tia_half")
+gm = read_cell("balance_gm")
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("core")
+shapes = {}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+frames = [db.DCplxTrans()]
+
+
+# shapes drawn inside a frame are moved to (x, y) and turned by angle degrees
+@contextmanager
+def frame(x, y, angle=0):
+    frames.append(frames[-1] * db.DCplxTrans(1, angle, False, x, y))
+    yield
+    frames.pop()
+
+
+def world(x, y):
+    point = frames[-1] * db.DPoint(x, y)
+    return point.x, point.y
+
+
+def box(layer, x1, y1, x2, y2):
+    placed = frames[-1] * db.DBox(x1, y1, x2, y2)
+    x1, x2 = sorted((snap(placed.left), snap(placed.right)))
+    y1, y2 = sorted((snap(placed.bottom), snap(placed.top)))
+    shapes.setdefault(layer, db.Region()).insert(db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+
+
+def cbox(layer, x, y, width, height):
+    box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def cuts(layer, x1, y1, x2, y2, size, space):
+    pitch = size + space
+    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    x0 = (x1 + x2) / 2 - ((columns - 1) * pitch) / 2
+    y0 = (y1 + y2) / 2 - ((rows - 1) * pitch) / 2
+    for i in range(columns):
+        for j in range(rows):
+            cbox(layer, x0 + i * pitch, y0 + j * pitch, size, size)
+    return x0, y0, columns, rows
+
+
+def label(layer, x, y, text):
+    info = LABEL[layer]
+    x, y = world(x, y)
+    index = layout.layer(info[0], info[1])
+    top.shapes(index).insert(db.Text(text, db.Trans(round(snap(x) * 1000), round(snap(y) * 1000))))
+
+
+# vias and wires
+
+def mcon(x, y):
+    cbox(MCON, x, y, 0.17, 0.17)
+    cbox(LI, x, y, 0.17, 0.35)
+    cbox(MET1, x, y, 0.26, 0.32)
+
+
+def via1(x, y):
+    cbox(VIA1, x, y, 0.15, 0.15)
+    cbox(MET1, x, y, 0.32, 0.32)
+    cbox(MET2, x, y, 0.32, 0.32)
+
+
+def via2(x, y):
+    cbox(VIA2, x, y, 0.2, 0.2)
+    cbox(MET2, x, y, 0.37, 0.37)
+    cbox(MET3, x, y, 0.37, 0.37)
+
+
+def via3(x, y):
+    cbox(VIA3, x, y, 0.2, 0.2)
+    cbox(MET3, x, y, 0.38, 0.38)
+    cbox(MET4, x, y, 0.38, 0.38)
+
+
+# risers closer than a via pitch share one pad on the bus
+def bus_vias(y, places):
+    places = sorted(places)
+    groups = [[places[0]]]
+    for x in places[1:]:
+        if x - groups[-1][-1] < 0.5:
+            groups[-1].append(x)
+        else:
+            groups.append([x])
+    for group in groups:
+        cbox(MET1, (group[0] + group[-1]) / 2, y, group[-1] - group[0] + 0.32, 0.32)
+        via1(group[0], y)
+        if group[-1] - group[0] >= 0.32:
+            via1(group[-1], y)
+
+
+def vwire(layer, x, y1, y2, width=0.26):
+    box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def hwire(layer, y, x1, x2, width=0.26):
+    box(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def poly_contact(x, y):
+    cbox(LICON, x, y, 0.17, 0.17)
+    cbox(POLY, x, y, 0.27, 0.33)
+    cbox(LI, x, y, 0.17, 0.35)
+    cbox(NPC, x, y, 0.37, 0.37)
+
+
+# devices
+
+# one diffusion of contacted strips (s), bare junctions (j) and gates (g)
+# strips of the nets in li_only keep met1 only at the named end ("top" or "bottom")
+def finger_row(x0, y0, width, items, kind, li_only=None):
+    li_only = li_only or {}
+    x = x0
+    placed = []
+    for item in items:
+        if item[0] == "g":
+            placed.append({"kind": "g", "net": item[1], "x1": x, "x2": x + item[2], "x": x + item[2] / 2, "lvt": item[3]})
+            x += item[2]
+        else:
+            size = {"s": item[2] if len(item) > 2 else STRIP, "j": item[1]}[item[0]]
+            placed.append({"kind": item[0], "net": item[1] if item[0] == "s" else None, "x1": x, "x2": x + size, "x": x + size / 2})
+            x += size
+    box(DIFF, x0, y0, x, y0 + width)
+    implant = NSDM if kind == "n" else PSDM
+    box(implant, x0 - 0.125, y0 - 0.125, x + 0.125, y0 + width + 0.125)
+    for i, strip in enumerate(placed):
+        if strip["kind"] == "g":
+            box(POLY, strip["x1"], y0, strip["x2"], y0 + width)
+            if strip["lvt"]:
+                box(LVTN, strip["x1"] - 0.18, y0 - 0.18, strip["x2"] + 0.18, y0 + width + 0.18)
+            continue
+        if 0 < i < len(placed) - 1 and placed[i - 1].get("lvt") and placed[i + 1].get("lvt"):
+            box(LVTN, strip["x1"], y0 - 0.18, strip["x2"], y0 + width + 0.18)
+        if strip["kind"] == "j":
+            continue
+        _, first, _, count = cuts(LICON, strip["x"] - 0.085, y0 + 0.12, strip["x"] + 0.085, y0 + width - 0.12, 0.17, 0.17)
+        vwire(LI, strip["x"], first - 0.165, first + (count - 1) * 0.34 + 0.165, 0.17)
+        low, high = y0 + 0.1, y0 + width - 0.1
+        if li_only.get(strip["net"]) == "top":
+            low = high - 0.9
+        elif li_only.get(strip["net"]) == "bottom":
+            high = low + 0.9
+        cuts(MCON, strip["x"] - 0.085, low + 0.06, strip["x"] + 0.085, high - 0.06, 0.17, 0.19)
+        middle = (low + high) / 2
+        vwire(MET1, strip["x"], min(low, middle - 0.145), max(high, middle + 0.145))
+    return placed, x
+
+
+def tap_strip(x1, y1, x2, y2, kind):
+    box(TAP, x1, y1, x2, y2)
+    implant = PSDM if kind == "p" else NSDM
+    box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    if x2 - x1 < y2 - y1:
+        x = (x1 + x2) / 2
+        _, first, _, count = cuts(LICON, x - 0.085, y1 + 0.12, x + 0.085, y2 - 0.12, 0.17, 0.17)
+        low, high = first - 0.165, first + (count - 1) * 0.34 + 0.165
+        vwire(LI, x, low, high, 0.17)
+        _, first, _, count = cuts(MCON, x - 0.085, low, x + 0.085, high, 0.17, 0.19)
+        vwire(MET1, x, first - 0.145, first + (count - 1) * 0.36 + 0.145)
+    else:
+        y = (y1 + y2) / 2
+        first, _, count, _ = cuts(LICON, x1 + 0.12, y - 0.085, x2 - 0.12, y + 0.085, 0.17, 0.17)
+        low, high = first - 0.165, first + (count - 1) * 0.34 + 0.165
+        hwire(LI, y, low, high, 0.17)
+        first, _, count, _ = cuts(MCON, low, y - 0.085, high, y + 0.085, 0.17, 0.19)
+        hwire(MET1, y, first - 0.145, first + (count - 1) * 0.36 + 0.145)
+
+
+# body from x to x + l along y, returns the world centres of both heads
+def res_high_po(x, y, device):
+    width, length = device["w"], device["l"]
+    head = 2.08
+    box(POLY, x - head, y - width / 2, x + length + head, y + width / 2)
+    box(RESBODY, x, y - width / 2, x + length, y + width / 2)
+    for layer, margin in ((RPM, 0.2), (NPC, 0.095), (PSDM, 0.2)):
+        box(layer, x - head - margin, y - width / 2 - margin, x + length + head + margin, y + width / 2 + margin)
+    heads = []
+    for x1, x2 in ((x - 2.0, x), (x + length, x + length + 2.0)):
+        slots = max(1, int((width - 0.7) / 0.71 + 1e-6) + 1)
+        for i in range(slots):
+            sy = y - (slots - 1) * 0.355 + i * 0.71
+            box(LICON, x1, sy - 0.095, x2, sy + 0.095)
+        box(LI, x1 - 0.08, y - width / 2, x2 + 0.08, y + width / 2)
+        cuts(MCON, x1 + 0.05, y - width / 2 + 0.05, x2 - 0.05, y + width / 2 - 0.05, 0.17, 0.19)
+        box(MET1, x1 - 0.03, y - width / 2 + 0.05, x2 + 0.03, y + width / 2 - 0.05)
+        heads.append(world((x1 + x2) / 2, y))
+    return heads
+
+
+# an even number of equal segments on the grid, so both ends of a chain face up
+def segments(length, longest):
+    count = 2
+    while length / count > longest or abs(length / count / GRID - round(length / count / GRID)) > 1e-6:
+        count += 2
+    return count
+
+
+# upright segments joined in li, bodies ending at top; returns the two end heads
+def res_chain(x0, top, device, pitch, longest=11.0):
+    count = segments(device["l"], longest)
+    part = dict(device, l=device["l"] / count)
+    heads = []
+    for i in range(count):
+        with frame(x0 + i * pitch, top - part["l"], 90):
+            heads.append(res_high_po(0, 0, part))
+    for i in range(count - 1):
+        joint = 0 if i % 2 == 0 else 1
+        (xa, ya), (xb, _) = heads[i][joint], heads[i + 1][joint]
+        box(LI, xa, ya - 1.08, xb, ya + 1.08)
+    return heads[0][1], heads[-1][1]
+
+
+# capm corner at (x1, y1), met4 top plate, met3 bottom plate with a via2 row to met2 on one edge
+def cap_mim(x1, y1, device, vias="top"):
+    width, length = device["w"], device["l"]
+    x2, y2 = x1 + width, y1 + length
+    box(CAPM, x1, y1, x2, y2)
+    box(MET4, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+    cuts(VIA3, x1 + 0.3, y1 + 0.3, x2 - 0.3, y2 - 0.3, 0.2, 0.6)
+    row = y2 + 0.27 if vias == "top" else y1 - 0.27
+    box(MET3, x1 - 0.14, min(y1 - 0.14, row - 0.23), x2 + 0.14, max(y2 + 0.14, row + 0.23))
+    cuts(VIA2, x1, row - 0.1, x2, row + 0.1, 0.2, 0.4)
+    hwire(MET2, row, x1 - 0.14, x2 + 0.14, 0.37)
+    return row
+
+
+# top plate tab to a met3 island at (x, y), which must keep 1.34 um from every capm
+def mim_tab(x, y, top_edge_y):
+    vwire(MET4, x, y, top_edge_y, 0.6)
+    via3(x, y)
+    via2(x, y)
+    cbox(MET3, x, y, 0.5, 0.5)
+
+
+# series devices named prefix1, prefix2, ..., ordered from the one whose source is start
+def chain(devices, prefix, start):
+    members = {name: d for name, d in devices.items() if name[len(prefix):].isdigit() and name.startswith(prefix)}
+    order, node = [], start
+    while members:
+        name = next(n for n, d in members.items() if d["nodes"][2] == node)
+        order.append(name)
+        node = members.pop(name)["nodes"][0]
+    return order, node
+
+
+def stack_items(devices, names, gate):
+    items = []
+    for i, name in enumerate(names):
+        if i:
+            items.append(("j", JUNCTION))
+        items.append(("g", gate, devices[name]["l"], False))
+    return items
+
+
+def gate_bar(placed, edge, y):
+    gates = [p for p in placed if p["kind"] == "g"]
+    for gate in gates:
+        box(POLY, gate["x1"], edge, gate["x2"], y)
+        cbox(LICON, gate["x"], y, 0.17, 0.17)
+    x1, x2 = gates[0]["x1"], gates[-1]["x2"]
+    box(POLY, x1, y - 0.165, x2, y + 0.165)
+    box(NPC, x1 - 0.1, y - 0.185, x2 + 0.1, y + 0.185)
+    hwire(LI, y, x1, x2, 0.17)
+    return x1, x2
+
+
+def end_caps(placed, y0, width, top=True, bottom=True):
+    for gate in placed:
+        if gate["kind"] == "g":
+            if top:
+                box(POLY, gate["x1"], y0 + width, gate["x2"], y0 + width + 0.13)
+            if bottom:
+                box(POLY, gate["x1"], y0 - 0.13, gate["x2"], y0)
+
+
+# tia halves: common source and cascode
+# unit of two fingers: source | cs | drain | cascode | out | cascode | drain | cs | source
+
+cs, cas, src = tia["xmcs"], tia["xmcas"], tia["xsrc"]
+assert cs["nf"] == cas["nf"] and cs["w"] == cas["w"] and cs["nf"] % 4 == 0
+half_net = {"A": {"in": "pd", "out": "tia_p", "drain": "drain_a"}, "B": {"in": "pdd", "out": "tia_n", "drain": "drain_b"}}
+pattern = "ABBA" * (int(cs["nf"]) // 4)
+finger_n = cs["w"] / cs["nf"]
+
+items = [("s", "vss")]
+for half in pattern:
+    nets = half_net[half]
+    items += [("g", nets["in"], cs["l"], True), ("s", nets["drain"], DRAIN_STRIP), ("g", "vcas", cas["l"], False),
+              ("s", nets["out"]), ("g", "vcas", cas["l"], False), ("s", nets["drain"], DRAIN_STRIP),
+              ("g", nets["in"], cs["l"], True), ("s", "vss")]
+# out and drain strips carry li alone, to keep their coupling to each other and to the sources low
+nrow, nrow_end = finger_row(0, 0, finger_n, items, "n", {net: "top" for net in ("tia_p", "tia_n", "drain_a", "drain_b")})
+top_n = finger_n
+
+# nmos gate contacts: inputs below, cascode bars above
+bus_pd, bus_pdd = -1.05, -1.75
+for y in (bus_pd, bus_pdd):
+    hwire(MET2, y, -0.2, nrow_end + 0.2, 0.4)
+for gate in nrow:
+    if gate["kind"] != "g":
+        continue
+    if gate["net"] in ("pd", "pdd"):
+        box(POLY, gate["x1"], -0.55, gate["x2"], top_n + 0.13)
+        poly_contact(gate["x"], -0.385)
+        mcon(gate["x"], -0.385)
+        bus = bus_pd if gate["net"] == "pd" else bus_pdd
+        vwire(MET1, gate["x"], bus, -0.385)
+        via1(gate["x"], bus)
+    else:
+        box(POLY, gate["x1"], -0.13, gate["x2"], top_n + 0.22)
+box(NPC, -0.1, -0.57, nrow_end + 0.1, -0.2)
+for strip in nrow:
+    if strip["kind"] == "s" and strip["net"].startswith("tia"):
+        box(POLY, strip["x1"] - cas["l"], top_n + 0.22, strip["x2"] + cas["l"], top_n + 0.55)
+        cbox(LICON, strip["x"], top_n + 0.385, 0.17, 0.17)
+box(NPC, -0.1, top_n + 0.2, nrow_end + 0.1, top_n + 0.57)
+hwire(LI, top_n + 0.385, -0.6, nrow_end + 0.6, 0.17)
+
+# nmos straps above the row
+risers = {}
+bus_y = {"drain_a": top_n + 1.1, "drain_b": top_n + 1.7, "vss": top_n + 2.35, "tia_p": top_n + 3.05, "tia_n": top_n + 3.75}
+bus_width = {"drain_a": 0.4, "drain_b": 0.4, "vss": 0.5, "tia_p": 0.5, "tia_n": 0.5}
+for net in ("drain_a", "drain_b", "vss"):
+    hwire(MET2, bus_y[net], -0.8, nrow_end + 0.8, bus_width[net])
+for strip in nrow:
+    if strip["kind"] == "s":
+        vwire(MET1, strip["x"], top_n - 0.2, bus_y[strip["net"]])
+        risers.setdefault(strip["net"], []).append(strip["x"])
+
+# nmos substrate taps
+for x1 in (-0.8, nrow_end + 0.4):
+    tap_strip(x1, 0, x1 + 0.4, top_n, "p")
+    vwire(MET1, x1 + 0.2, top_n - 0.2, bus_y["vss"])
+    risers["vss"].append(x1 + 0.2)
+
+# pmos sources, vbp bar above
+finger_p = src["w"] / src["nf"]
+assert src["nf"] % 4 == 0
+bottom_p = top_n + 4.6
+items = [("s", "vdd")]
+for half in "ABBA" * (int(src["nf"]) // 4):
+    out = half_net[half]["out"]
+    items += [("g", "vbp", src["l"], False), ("s", out), ("g", "vbp", src["l"], False), ("s", "vdd")]
+width_p = sum(STRIP if item[0] == "s" else item[2] for item in items)
+x0_p = (nrow_end - width_p) / 2
+prow, prow_end = finger_row(x0_p, bottom_p, finger_p, items, "p", {"tia_p": "bottom", "tia_n": "bottom"})
+top_p = bottom_p + finger_p
+for gate in prow:
+    if gate["kind"] == "g":
+        box(POLY, gate["x1"], bottom_p - 0.13, gate["x2"], top_p + 0.22)
+box(POLY, x0_p + STRIP, top_p + 0.22, prow_end - STRIP, top_p + 0.55)
+for strip in prow:
+    if strip["kind"] == "s" and strip["net"] != "vdd":
+        cbox(LICON, strip["x"], top_p + 0.385, 0.17, 0.17)
+box(NPC, x0_p + 0.2, top_p + 0.2, prow_end - 0.2, top_p + 0.57)
+hwire(LI, top_p + 0.385, x0_p - 0.6, prow_end + 0.6, 0.17)
+
+tap_strip(x0_p - 0.3, top_p + 0.95, prow_end + 0.3, top_p + 1.35, "n")
+vdd_p = top_p + 1.15
+hwire(MET1, vdd_p, x0_p - 1.0, prow_end + 0.3, 0.5)
+box(NWELL, x0_p - 0.5, bottom_p - 0.4, prow_end + 0.5, top_p + 1.6)
+for strip in prow:
+    if strip["kind"] == "s" and strip["net"] == "vdd":
+        vwire(MET1, strip["x"], top_p - 0.2, vdd_p)
+    elif strip["kind"] == "s":
+        vwire(MET1, strip["x"], bus_y[strip["net"]], bottom_p + 0.2)
+        risers.setdefault(strip["net"], []).append(strip["x"])
+
+for net, places in risers.items():
+    bus_vias(bus_y[net], places)
+
+# loads: rl and rf of both halves interleaved as rl_a rf_b rf_a rl_b
+rl, rf = tia["xrl"], tia["xrf"]
+pitch_r = rl["w"] + 0.8
+right_r = prow_end - 0.2
+rows_r = [("rl", "A"), ("rf", "B"), ("rf", "A"), ("rl", "B")]
+bank_y = top_p + 2.6
+heads = {}
+for i, (name, half) in enumerate(rows_r):
+    device = tia["x" + name]
+    heads[name, half] = res_high_po(right_r - 2.08 - device["l"], bank_y + i * pitch_r, device)
+bank_left = right_r - 4.16 - max(rl["l"], rf["l"])
+for layer in (RPM, PSDM):
+    box(layer, bank_left - 0.2, bank_y - rl["w"] / 2 - 0.2, right_r + 0.2, bank_y + 3 * pitch_r + rl["w"] / 2 + 0.2)
+
+# out heads to the output buses
+out_x = {"tia_n": right_r + 0.7, "tia_p": right_r + 1.6}
+for net, x in out_x.items():
+    hwire(MET2, bus_y[net], x0_p - 0.2, x + 0.2, bus_width[net])
+    vwire(MET2, x, bus_y[net] - 0.25, bank_y + 3 * pitch_r + 0.5, 0.4)
+for (name, half), (left, right) in heads.items():
+    net = half_net[half]["out"]
+    hwire(MET1, right[1], right[0], out_x[net] + 0.2, 0.5)
+    via1(out_x[net], right[1])
+
+# output capacitors, mirrored about the centre line
+cl = tia["xcl"]
+centre = nrow_end / 2
+mim_y = top_p + 0.6
+mim_top = mim_y + cl["l"]
+for half, x1 in (("A", centre - 0.75 - cl["w"]), ("B", centre + 0.75)):
+    cap_mim(x1, mim_y, cl)
+    net = half_net[half]["out"]
+    tab_x = centre + (3.0 if half == "B" else -3.0)
+    vwire(MET4, tab_x, bus_y[net], mim_y + 0.5, 0.6)
+    via3(tab_x, bus_y[net])
+    via2(tab_x, bus_y[net])
+    cbox(MET3, tab_x, bus_y[net], 0.5, 0.5)
+
+# supplies and bias ends
+vss_x = x0_p - 1.25
+hwire(MET2, bus_y["vss"], vss_x - 0.2, nrow_end + 0.8, bus_width["vss"])
+vwire(MET2, vss_x, bus_y["vss"], mim_top + 0.27, 0.4)
+hwire(MET2, mim_top + 0.27, vss_x - 0.2, centre + 0.75 + cl["w"], 0.37)
+
+# grounded guards in met1 between the feedback resistors and the load resistors beside them
+for gap in (0.5, 2.5):
+    guard_y = bank_y + gap * pitch_r
+    hwire(MET1, guard_y, vss_x - 0.16, right_r - 0.1, 0.3)
+    via1(vss_x, guard_y)
+
+vdd_x = heads["rl", "A"][0][0]
+vwire(MET2, vdd_x, vdd_p, heads["rl", "B"][0][1], 0.4)
+via1(vdd_x, vdd_p)
+for half in "AB":
+    via1(vdd_x, heads["rl", half][0][1])
+
+fb_x = x0_p - 1.8
+for half, net in (("A", "fbp"), ("B", "fbn")):
+    left = heads["rf", half][0]
+    hwire(MET1, left[1], fb_x, left[0], 0.4)
+    label(MET1, fb_x + 0.2, left[1], net)
+
+hwire(LI, top_n + 0.385, -1.7, 0, 0.17)
+mcon(-1.5, top_n + 0.385)
+label(MET1, -1.5, top_n + 0.385, "vcas")
+mcon(x0_p - 0.45, top_p + 0.385)
+label(MET1, x0_p - 0.45, top_p + 0.385, "vbp")
+label(MET1, x0_p - 0.6, vdd_p, "vdd")
+label(MET2, vss_x, bus_y["vss"], "vss")
+label(MET2, 0, bus_pd, "pd")
+label(MET2, 0, bus_pdd, "pdd")
+for net, x in out_x.items():
+    label(MET2, x, bus_y[net], net)
+
+# balance_gm: vbp stacks, one diffusion each, in the vdd well
+bias, ncas = chain(gm, "xbias", "vdd")
+tail_chain, tail = chain(gm, "xtail", "vdd")
+source_a, mirror = chain(gm, "xsourcea", "vdd")
+source_b, ota_out = chain(gm, "xsourceb", "vdd")
+stack_rows = [
+    [("s", tail)] + stack_items(gm, tail_chain[::-1], "vbp") + [("s", "vdd")] + stack_items(gm, bias, "vbp") + [("s", ncas)],
+    [("s", "vdd")] + stack_items(gm, source_a, "vbp") + [("s", mirror)],
+    [("s", "vdd")] + stack_items(gm, source_b, "vbp") + [("s", ota_out)],
+]
+finger_s = gm[bias[0]]["w"]
+pitch_s = finger_s + 2.0
+stack_x, stack_y = out_x["tia_p"] + 3.4, 2.6
+stack_pins = {}
+with frame(stack_x, stack_y):
+    ends = []
+    for k, items in enumerate(stack_rows):
+        y0 = k * pitch_s
+        placed, end = finger_row(0, y0, finger_s, items, "p")
+        ends.append(end)
+        end_caps(placed, y0, finger_s, bottom=False)
+        gate_bar(placed, y0, y0 - 0.385)
+        hwire(LI, y0 - 0.385, -0.55, placed[1]["x1"], 0.17)
+        mcon(-0.4, y0 - 0.385)
+        via1(-0.4, y0 - 0.385)
+        tap_strip(-0.2, y0 + finger_s + 0.4, end + 0.2, y0 + finger_s + 0.8, "n")
+        hwire(MET1, y0 + finger_s + 0.6, -1.3, end + 0.2, 0.4)
+        via1(-1.1, y0 + finger_s + 0.6)
+        for strip in placed:
+            if strip["kind"] == "s" and strip["net"] == "vdd":
+                vwire(MET1, strip["x"], y0 + finger_s - 0.2, y0 + finger_s + 0.6)
+            elif strip["kind"] == "s":
+                rise = y0 + (1.0 if strip is placed[0] else 2.0)
+                via1(strip["x"], rise)
+                stack_pins[strip["net"]] = (strip["x"], rise)
+    width_stacks = max(ends)
+    top_stacks = (len(stack_rows) - 1) * pitch_s + finger_s + 0.8
+    vwire(MET2, -0.4, -0.385, (len(stack_rows) - 1) * pitch_s - 0.385, 0.32)
+    vwire(MET2, -1.1, finger_s + 0.6, top_stacks - 0.2, 0.4)
+    box(NWELL, -1.6, -0.9, width_stacks + 0.6, top_stacks + 0.3)
+    stack_pins = {net: world(*place) for net, place in stack_pins.items()}
+
+# balance_gm: sink pair upright, sharing one gate poly, cascodes below it
+sink_a, sink_b = gm["xsinka"], gm["xsinkb"]
+fold_a, fold_b = sink_a["nodes"][0], sink_b["nodes"][0]
+sink_x, sink_y, sink_gap = stack_x + width_stacks + 1.9, 3.0, 1.5
+length_k = sink_a["l"] + 2 * STRIP
+for device, x in ((sink_a, sink_x + sink_a["w"]), (sink_b, sink_x + sink_a["w"] + sink_gap + sink_b["w"])):
+    with frame(x, sink_y, 90):
+        finger_row(0, 0, device["w"], [("s", device["nodes"][0]), ("g", mirror, device["l"], False), ("s", "vss")], "n")
+sink_right = sink_x + sink_a["w"] + sink_gap + sink_b["w"]
+box(POLY, sink_x - 0.13, sink_y + STRIP, sink_right + 0.13, sink_y + STRIP + sink_a["l"])
+bridge_x = sink_x + sink_a["w"] + sink_gap / 2
+mirror_y = stack_pins[mirror][1]
+poly_contact(bridge_x, mirror_y)
+mcon(bridge_x, mirror_y)
+via1(bridge_x, mirror_y)
+fold_y = sink_y + STRIP / 2
+
+cas_a, cas_b = gm["xcasa"], gm["xcasb"]
+cas_y = -0.6
+with frame(sink_x + 0.6, cas_y):
+    placed_a, _ = finger_row(0, 0, cas_a["w"], [("s", mirror), ("g", ncas, cas_a["l"], False), ("s", fold_a)], "n")
+    end_caps(placed_a, 0, cas_a["w"], top=False)
+    cas_pins = {"a_mirror": world(placed_a[0]["x"], 0), "a_gate": world(placed_a[1]["x"], 0), "a_fold": world(placed_a[2]["x"], 0)}
+with frame(sink_right - 0.6, cas_y, 0):
+    placed_b, _ = finger_row(-(2 * STRIP + cas_b["l"]), 0, cas_b["w"], [("s", fold_b), ("g", ncas, cas_b["l"], False), ("s", ota_out)], "n")
+    end_caps(placed_b, 0, cas_b["w"], top=False)
+    cas_pins.update({"b_fold": world(placed_b[0]["x"], 0), "b_gate": world(placed_b[1]["x"], 0), "b_out": world(placed_b[2]["x"], 0)})
+cas_top = cas_y + cas_a["w"]
+for side in "ab":
+    x = cas_pins[side + "_gate"][0]
+    box(POLY, x - 0.5, cas_top, x + 0.5, cas_top + 0.6)
+    cbox(LICON, x, cas_top + 0.4, 0.17, 0.17)
+    cbox(NPC, x, cas_top + 0.4, 0.37, 0.37)
+    cbox(LI, x, cas_top + 0.4, 0.17, 0.35)
+    mcon(x, cas_top + 0.4)
+    via1(x, cas_top + 0.4)
+    vwire(MET2, x, cas_top + 0.4, stack_pins[ncas][1], 0.32)
+    fold = cas_pins[side + "_fold"][0]
+    vwire(MET1, fold, cas_top - 0.2, fold_y)
+ncas_y = stack_pins[ncas][1]
+hwire(MET2, ncas_y, stack_pins[ncas][0], sink_right + 2.2, 0.32)
+
+# casbias diode beside the sinks
+casbias = gm["xcasbias"]
+with frame(sink_right + 1.5 + casbias["w"], sink_y, 90):
+    placed_c, _ = finger_row(0, 0, casbias["w"], [("s", ncas), ("g", ncas, casbias["l"], False), ("s", "vss")], "n")
+    end_caps(placed_c, 0, casbias["w"])
+    box(POLY, STRIP, -0.6, STRIP + casbias["l"], 0)
+    gate_pad = world(STRIP + 0.3, -0.35)
+bias_x = sink_right + 1.5 + casbias["w"] / 2
+poly_contact(*gate_pad)
+mcon(*gate_pad)
+vwire(MET1, gate_pad[0], fold_y, gate_pad[1])
+hwire(MET1, fold_y, bias_x, gate_pad[0])
+via1(bias_x, fold_y)
+vwire(MET2, bias_x, fold_y, ncas_y, 0.32)
+
+# balance_gm: input pair in common centroid, in its own well tied to tail
+inp, inn = gm["xinp"], gm["xinn"]
+pair_net = {"A": (inp["nodes"][1], inp["nodes"][0]), "B": (inn["nodes"][1], inn["nodes"][0])}
+assert inp["nf"] == inn["nf"] and inp["nf"] % 4 == 0
+finger_i = inp["w"] / inp["nf"]
+pair_x, pair_top = stack_x + 0.6, -5.6
+pair_y = pair_top - finger_i
+items = [("s", tail)]
+for half in "ABBA" * (int(inp["nf"]) // 4):
+    gate, drain = pair_net[half]
+    items += [("g", gate, inp["l"], False), ("s", drain), ("g", gate, inp["l"], False), ("s", tail)]
+pair, pair_end = finger_row(pair_x, pair_y, finger_i, items, "p")
+for i, strip in enumerate(pair):
+    if strip["kind"] == "s" and strip["net"] != tail:
+        gate = pair[i - 1]
+        top_side = gate["net"] == pair_net["A"][0]
+        edge = pair_top if top_side else pair_y
+        bar = edge + (0.385 if top_side else -0.385)
+        for side_gate in (gate, pair[i + 1]):
+            box(POLY, side_gate["x1"], edge, side_gate["x2"], bar)
+        box(POLY, gate["x1"], bar - 0.165, pair[i + 1]["x2"], bar + 0.165)
+        cbox(LICON, strip["x"], bar, 0.17, 0.17)
+        box(POLY, gate["x1"], pair_y - 0.13, gate["x2"], pair_top + 0.13)
+        box(POLY, pair[i + 1]["x1"], pair_y - 0.13, pair[i + 1]["x2"], pair_top + 0.13)
+for y in (pair_top + 0.385, pair_y - 0.385):
+    box(NPC, pair_x + 0.2, y - 0.185, pair_end - 0.2, y + 0.185)
+    hwire(LI, y, pair_x - 0.6, pair_end + 0.6, 0.17)
+pair_bus = {tail: pair_top + 1.0, fold_b: pair_top + 1.7, fold_a: pair_top + 2.4}
+for net, y in pair_bus.items():
+    reach = max(pair_end, cas_pins["a_fold"][0], cas_pins["b_fold"][0]) + 0.3
+    hwire(MET2, y, pair_x - 0.8, pair_end + 0.2 if net == tail else reach, 0.4)
+tap_strip(pair_x - 0.2, pair_y - 1.15, pair_end + 0.2, pair_y - 0.75, "n")
+pair_risers = {}
+for strip in pair:
+    if strip["kind"] == "s":
+        low = pair_y - 0.95 if strip["net"] == tail else pair_top - 0.2
+        vwire(MET1, strip["x"], low, pair_bus[strip["net"]])
+        pair_risers.setdefault(strip["net"], []).append(strip["x"])
+for net, places in pair_risers.items():
+    bus_vias(pair_bus[net], places)
+box(NWELL, pair_x - 0.6, pair_y - 1.5, pair_end + 0.6, pair_top + 0.5)
+
+# balance_gm: md, the replica and mc side by side, gate pads under the drains
+mc, md, replica = gm["xmc"], gm["xmd"], gm["xreplica"]
+hold, md_gate, dummy_gate = mc["nodes"][1], md["nodes"][1], replica["nodes"][1]
+assert md["w"] == mc["w"] == replica["w"]
+row_top = -3.4
+row_bottom = row_top - mc["w"]
+pad_y = row_bottom - 0.385
+jog_y = row_top + 0.95
+sources, pads = {}, {}
+row_start = 11.0
+x0 = row_start
+# each source sits over its resistor's source head, and each vdd head keeps clear of the gate columns
+for device, flip, step in ((md, False, 1.8), (replica, True, 0.9), (mc, True, 0.0)):
+    drain, gate, source = device["nodes"][:3]
+    order = [("s", drain), ("g", gate, device["l"], False), ("s", source)]
+    placed, row_end = finger_row(x0, row_bottom, device["w"], order[::-1] if flip else order, "p")
+    strips = {p["net"]: p["x"] for p in placed if p["kind"] == "s"}
+    poly = placed[1]
+    box(POLY, poly["x1"], row_bottom - 0.55, poly["x2"], row_top + 0.13)
+    box(POLY, min(poly["x1"], strips[drain] - 0.135), pad_y - 0.165, max(poly["x2"], strips[drain] + 0.135), pad_y + 0.165)
+    cbox(LICON, strips[drain], pad_y, 0.17, 0.17)
+    cbox(NPC, strips[drain], pad_y, 0.37, 0.37)
+    mcon(strips[drain], pad_y)
+    pads[gate] = (strips[drain], pad_y)
+    sources[source] = strips[source]
+    x0 = (strips[source] if not flip else strips[drain]) + step
+    if drain in ("pd", "pdd"):
+        # the input gate risers of the tia leave a free column in the middle of each unit
+        bus = bus_pd if drain == "pd" else bus_pdd
+        column = min((g["x"] for g in nrow if g["kind"] == "s" and g["net"].startswith("tia")), key=lambda x: abs(x - strips[drain]))
+        vwire(MET1, strips[drain], row_bottom + 0.2, jog_y)
+        hwire(MET1, jog_y, strips[drain], column)
+        vwire(MET1, column, jog_y, bus)
+        via1(column, bus)
+    else:
+        vwire(MET1, strips[drain], pad_y, row_bottom + 0.2)
+box(NWELL, row_start - 0.6, row_bottom - 0.3, row_end + 0.4, row_top + 0.85)
+box(TAP, row_start - 0.3, row_top + 0.3, row_end + 0.1, row_top + 0.6)
+box(NSDM, row_start - 0.425, row_top + 0.175, row_end + 0.225, row_top + 0.725)
+first, _, count, _ = cuts(LICON, row_start - 0.18, row_top + 0.365, row_end - 0.02, row_top + 0.535, 0.17, 0.17)
+hwire(LI, row_top + 0.45, first - 0.165, first + (count - 1) * 0.34 + 0.165, 0.17)
+# the well tap drops to vdd between md and the replica, beside md's vdd resistor head
+tap_drop = sources[md["nodes"][2]] + 0.6
+mcon(tap_drop, row_top + 0.45)
+
+# their source resistors below, then the md gate filter
+res_top = -8.6
+body_y = res_top - 2.08
+vdd_y = -7.1
+for name, device_name, source_left in (("xrmd", "xmd", True), ("xrreplica", "xreplica", False), ("xrmc", "xmc", False)):
+    device = gm[name]
+    source = gm[device_name]["nodes"][2]
+    x0 = sources[source] - (0.0 if source_left else 0.6)
+    left, right = res_chain(x0, body_y, device, 0.6)
+    source_end, vdd_end = (left, right) if source_left else (right, left)
+    vwire(MET1, source_end[0], source_end[1], row_bottom + 0.2)
+    vwire(MET1, vdd_end[0], vdd_end[1], vdd_y)
+    via1(vdd_end[0], vdd_y)
+vwire(MET1, tap_drop, row_top + 0.45, vdd_y)
+via1(tap_drop, vdd_y)
+vdd_join = row_start - 0.5
+via1(vdd_join, vdd_y)
+hwire(MET2, vdd_y, vdd_join, sources[mc["nodes"][2]] - 0.44, 0.32)
+
+rfilter = gm["xrfilter"]
+count_f = segments(rfilter["l"], 15.0)
+filter_left = row_start - 0.6 * count_f
+far_end, near_end = res_chain(filter_left, body_y, rfilter, 0.6, 15.0)
+bank_bottom = body_y - max(rfilter["l"] / count_f, 11.0) - 2.08
+for layer, margin in ((RPM, 0.2), (PSDM, 0.2), (NPC, 0.095)):
+    box(layer, filter_left - 0.175 - margin, bank_bottom - margin, sources[mc["nodes"][2]] + 0.175 + margin, res_top + margin)
+
+md_gate_y = -7.7
+dummy_y = -8.2
+vwire(MET1, near_end[0], near_end[1], md_gate_y)
+via1(near_end[0], md_gate_y)
+hwire(MET2, md_gate_y, near_end[0], pads[md_gate][0], 0.32)
+via1(pads[md_gate][0], md_gate_y)
+vwire(MET1, pads[md_gate][0], md_gate_y, pad_y)
+vwire(MET1, far_end[0], far_end[1], dummy_y)
+via1(far_end[0], dummy_y)
+hwire(MET2, dummy_y, far_end[0], pads[dummy_gate][0] + 0.16, 0.32)
+via1(pads[dummy_gate][0], dummy_y)
+vwire(MET1, pads[dummy_gate][0], dummy_y, pad_y)
+
+# balance_gm: replica sink, one vbn copy over the others in parallel
+replica_sinks = sorted(n for n in gm if n.startswith("xreplicasink"))
+sinks_r = [n for n in replica_sinks if gm[n]["nodes"][0] == dummy_gate]
+parallel = [n for n in replica_sinks if n not in sinks_r]
+foot, vbn = gm[sinks_r[0]]["nodes"][2], gm[sinks_r[0]]["nodes"][1]
+items = [("s", dummy_gate), ("g", vbn, gm[sinks_r[0]]["l"], False), ("s", foot)]
+for i, name in enumerate(parallel):
+    items += [("g", vbn, gm[name]["l"], False), ("s", "vss" if i % 2 == 0 else foot)]
+finger_r = gm[sinks_r[0]]["w"]
+rep_x, rep_top = 18.2, -9.6
+rep_bottom = rep_top - finger_r
+rep, rep_end = finger_row(rep_x, rep_bottom, finger_r, items, "n")
+end_caps(rep, rep_bottom, finger_r, bottom=False)
+gate_bar(rep, rep_bottom, rep_bottom - 0.385)
+foot_y = rep_top + 0.6
+rep_vss = [p["x"] for p in rep if p["kind"] == "s" and p["net"] == "vss"]
+feet = [p["x"] for p in rep if p["kind"] == "s" and p["net"] == foot]
+for x in feet:
+    vwire(MET1, x, rep_top - 0.2, foot_y)
+    via1(x, foot_y)
+hwire(MET2, foot_y, feet[0] - 0.16, feet[-1] + 0.16, 0.32)
+vwire(MET1, rep[0]["x"], rep_top - 0.2, dummy_y)
+via1(rep[0]["x"], dummy_y)
+hwire(MET2, dummy_y, pads[dummy_gate][0], rep[0]["x"] + 0.16, 0.32)
+vss_low = rep_bottom - 0.85
+for x in rep_vss:
+    vwire(MET1, x, vss_low, rep_bottom + 0.2)
+hwire(MET1, vss_low, rep_vss[0] - 0.13, rep_vss[-1] + 0.13)
+vbn_pad = (feet[0], rep_bottom - 0.385)
+mcon(*vbn_pad)
+
+# freeze inverters and the hold switches, gates shared across the rows
+inv_n, inv_p = gm["xfreezen"], gm["xfreezep"]
+del_n, del_p = gm["xdelayn"], gm["xdelayp"]
+sw_n, sw_p = gm["xswitchn"], gm["xswitchp"]
+freeze, freeze_b, freeze_d = inv_n["nodes"][1], inv_n["nodes"][0], del_n["nodes"][0]
+logic_x = 18.3
+p_bottom, n_top = -16.9, -18.9
+inverters = [("s", freeze_b), ("g", freeze, inv_n["l"], False), ("s", "vdd", 0.8), ("g", freeze_b, del_n["l"], False), ("s", freeze_d)]
+p_inv, p_end = finger_row(logic_x, p_bottom, inv_p["w"], inverters, "p")
+inverters[2] = ("s", "vss", 0.8)
+n_inv, _ = finger_row(logic_x, n_top - inv_n["w"], inv_n["w"], inverters, "n")
+switch_x = p_end + 0.8
+p_sw, sw_end = finger_row(switch_x, p_bottom, sw_p["w"], [("s", ota_out), ("g", sw_p["nodes"][1], sw_p["l"], False), ("s", hold)], "p")
+n_sw, _ = finger_row(switch_x, n_top - sw_n["w"], sw_n["w"], [("s", ota_out), ("g", sw_n["nodes"][1], sw_n["l"], False), ("s", hold)], "n")
+n_bottom = n_top - inv_n["w"]
+top_pad, bottom_pad = p_bottom + inv_p["w"] + 0.385, n_bottom - 0.385
+for gate_p, gate_n in ((p_inv[1], n_inv[1]), (p_inv[3], n_inv[3])):
+    box(POLY, gate_p["x1"], n_bottom - 0.13, gate_p["x2"], p_bottom + inv_p["w"] + 0.13)
+box(POLY, p_inv[1]["x1"], p_bottom + inv_p["w"], p_inv[1]["x2"], top_pad)
+box(POLY, n_inv[3]["x1"], bottom_pad, n_inv[3]["x2"], n_bottom)
+box(POLY, p_sw[1]["x1"], p_bottom - 0.13, p_sw[1]["x2"], top_pad)
+box(POLY, n_sw[1]["x1"], bottom_pad, n_sw[1]["x2"], n_top + 0.13)
+for x, y in ((p_inv[1]["x"], top_pad), (p_sw[1]["x"], top_pad), (n_inv[3]["x"], bottom_pad), (n_sw[1]["x"], bottom_pad)):
+    poly_contact(x, y)
+    mcon(x, y)
+for column in (p_inv[0], p_inv[4], p_sw[0], p_sw[2]):
+    vwire(MET1, column["x"], n_top - 0.2, p_bottom + 0.2)
+freeze_b_y = n_bottom - 0.9
+vwire(MET1, p_inv[0]["x"], freeze_b_y, n_top - 0.2)
+via1(p_inv[0]["x"], freeze_b_y)
+hwire(MET2, freeze_b_y, p_inv[0]["x"], n_sw[1]["x"], 0.32)
+for x in (n_inv[3]["x"], n_sw[1]["x"]):
+    via1(x, freeze_b_y)
+    vwire(MET1, x, freeze_b_y, bottom_pad)
+vwire(MET1, p_inv[4]["x"], p_bottom + inv_p["w"] - 0.2, top_pad)
+hwire(MET1, top_pad, p_inv[4]["x"], p_sw[1]["x"])
+tap_strip(logic_x - 0.2, top_pad + 0.5, sw_end + 0.2, top_pad + 0.9, "n")
+logic_vdd = top_pad + 0.7
+hwire(MET1, logic_vdd, logic_x - 0.2, sw_end + 0.2, 0.4)
+vwire(MET1, p_inv[2]["x"], p_bottom + inv_p["w"] - 0.2, logic_vdd)
+box(NWELL, logic_x - 0.5, p_bottom - 0.35, sw_end + 0.5, logic_vdd + 0.45)
+tap_strip(logic_x - 0.2, freeze_b_y - 0.85, sw_end + 0.2, freeze_b_y - 0.45, "p")
+logic_vss = freeze_b_y - 0.65
+vwire(MET1, n_inv[2]["x"], logic_vss, n_bottom + 0.2)
+
+# hold and filter capacitors, their bottom plates on vdd
+ch, cf = gm["xch"], gm["xcfilter"]
+cap_bottom = -26.6
+cf_x = 14.5 - cf["w"]
+ch_x = 18.4
+plate_row = cap_bottom - 0.27
+cap_mim(cf_x, cap_bottom, cf, "bottom")
+cap_mim(ch_x, cap_bottom, ch, "bottom")
+hwire(MET2, plate_row, -2.56, ch_x + ch["w"] + 0.14, 0.37)
+hold_island = (pads[hold][0], -7.65)
+hwire(MET4, hold_island[1], hold_island[0], ch_x + 0.5, 0.6)
+via3(*hold_island)
+via2(*hold_island)
+cbox(MET3, *hold_island, 0.5, 0.5)
+via1(*hold_island)
+vwire(MET1, hold_island[0], hold_island[1], pad_y)
+mim_tab(near_end[0] + 0.4, md_gate_y, cap_bottom + cf["l"] - 0.3)
+
+# hold and out to the switches
+hold_x = 17.2
+hwire(MET2, hold_island[1], hold_island[0], hold_x + 0.16, 0.32)
+via1(hold_x, hold_island[1])
+hold_y = n_top + 0.55
+vwire(MET1, hold_x, hold_y, hold_island[1])
+via1(hold_x, hold_y)
+hwire(MET2, hold_y, hold_x, p_sw[2]["x"] + 0.16, 0.32)
+via1(p_sw[2]["x"], hold_y)
+out_y = p_bottom - 0.5
+out_column = stack_pins[tail][0] - 0.55
+hwire(MET2, out_y, p_sw[0]["x"] - 0.16, out_column + 0.16, 0.32)
+via1(p_sw[0]["x"], out_y)
+via1(out_column, out_y)
+out_line = -2.0
+vwire(MET1, out_column, out_y, out_line)
+via1(out_column, out_line)
+hwire(MET2, out_line, out_column - 0.16, cas_pins["b_out"][0] + 0.16, 0.32)
+via1(cas_pins["b_out"][0], out_line)
+vwire(MET1, cas_pins["b_out"][0], out_line, cas_y + 0.2)
+
+# ota wiring
+vwire(MET1, stack_pins[tail][0], pair_bus[tail], stack_pins[tail][1])
+via1(stack_pins[tail][0], pair_bus[tail])
+for side, net in (("a", fold_a), ("b", fold_b)):
+    x = cas_pins[side + "_fold"][0]
+    vwire(MET1, x, pair_bus[net], cas_y + 0.2)
+    via1(x, pair_bus[net])
+channel_out, channel_mirror = sink_x - 1.0, sink_x - 0.4
+hwire(MET2, stack_pins[ota_out][1], stack_pins[ota_out][0], channel_out + 0.16, 0.32)
+via1(channel_out, stack_pins[ota_out][1])
+vwire(MET1, channel_out, out_line, stack_pins[ota_out][1])
+via1(channel_out, out_line)
+hwire(MET2, mirror_y, stack_pins[mirror][0], bridge_x, 0.32)
+via1(channel_mirror, mirror_y)
+vwire(MET1, channel_mirror, cas_y + 1.0, mirror_y)
+hwire(MET1, cas_y + 1.0, channel_mirror, cas_pins["a_mirror"][0])
+
+# supplies
+left_vdd = x0_p - 2.0
+hwire(MET1, vdd_p, left_vdd - 0.13, x0_p - 1.0, 0.5)
+vwire(MET1, left_vdd, vdd_y, vdd_p)
+hwire(MET1, vdd_y, left_vdd, vdd_join)
+vwire(MET1, left_vdd, plate_row, vdd_y)
+via1(left_vdd, plate_row)
+hwire(MET1, vdd_p, prow_end + 0.3, stack_x - 1.1, 0.5)
+via1(stack_x - 1.1, vdd_p)
+vwire(MET2, stack_x - 1.1, vdd_p, finger_s + 0.6 + stack_y, 0.4)
+column_vdd = sw_end + 0.75
+hwire(MET1, logic_vdd, sw_end, column_vdd, 0.4)
+vwire(MET1, column_vdd, plate_row, logic_vdd)
+via1(column_vdd, plate_row)
+
+ring_left, ring_bottom = x0_p - 2.6, plate_row - 0.75
+ring_right, ring_top = sink_right + 4.2, mim_top + 0.27
+hwire(MET2, bus_y["vss"], ring_left - 0.2, vss_x, bus_width["vss"])
+vwire(MET2, ring_left, ring_bottom, bus_y["vss"], 0.4)
+hwire(MET2, ring_bottom, ring_left - 0.2, ring_right + 0.2, 0.4)
+vwire(MET2, ring_right, ring_bottom, ring_top, 0.4)
+hwire(MET2, ring_top, vss_x, ring_right + 0.2, 0.37)
+for x in (n_inv[2]["x"], rep_vss[-1]):
+    low = logic_vss if x == n_inv[2]["x"] else vss_low
+    vwire(MET1, x, ring_bottom, low)
+    via1(x, ring_bottom)
+
+tap_x = sink_right + 0.4
+tap_strip(tap_x, sink_y, tap_x + 0.4, sink_y + length_k, "p")
+vss_top = sink_y + length_k - STRIP / 2
+hwire(MET1, vss_top, sink_x, ring_right, 0.3)
+via1(ring_right, vss_top)
+vwire(MET1, tap_x + 0.2, sink_y + 0.1, vss_top)
+with frame(sink_right + 1.5 + casbias["w"], sink_y, 90):
+    casbias_vss = world(casbias["l"] + 1.5 * STRIP, casbias["w"] / 2)
+hwire(MET1, casbias_vss[1], casbias_vss[0] - 0.5, ring_right, 0.26)
+via1(ring_right, casbias_vss[1])
+
+# bias and port ends
+mcon(prow_end + 0.45, top_p + 0.385)
+vwire(MET1, prow_end + 0.45, top_p - 0.6, top_p + 0.385)
+hwire(MET1, top_p - 0.6, prow_end + 0.45, stack_x - 0.4)
+via1(stack_x - 0.4, top_p - 0.6)
+for y, net in ((pair_top + 0.385, "lpp"), (pair_y - 0.385, "lpn")):
+    mcon(pair_x - 0.45, y)
+    label(MET1, pair_x - 0.45, y, net)
+label(MET1, p_inv[1]["x"], top_pad, "freeze")
+label(MET1, *vbn_pad, "vbn")
+
+# write
+for (number, datatype), region in shapes.items():
+    top.shapes(layout.layer(number, datatype)).insert(region.merged())
+os.makedirs(os.path.join(root, "build", "gds"), exist_ok=True)
+layout.write(os.path.join(root, "build", "gds", "core.gds"))

@@ -87,3 +87,43 @@ What failed: the first list of the noise bench's largest contributors showed no 
 Cause: ngspice names a resistor's integrated noise onoise_total_r... with an underscore, where MOSFETs get onoise_total.m..., and the reader only took the dotted form.
 
 Fix: the reader takes both forms and sums only leaf sources per instance. tests/test_noise.py holds a case with both kinds.
+
+## Damping window too narrow for extraction
+
+What failed: the first cut read 0.679 GHz at slow and 85 C and 0.784 GHz at fast and -20 C in the ac bench, and every change of RL, RF or the output capacitor that raised one edge lowered the other.
+
+Cause: the TIA current was set only by (vdd - VGS) / RL, so it ran from 352 uA (slow) to 683 uA (fast), and with it the natural frequency. At fast and -20 C a higher natural frequency lets the photodiode pole pull the response below -3 dB before the TIA peak lifts it.
+
+Fix: each half takes part of its current from a PMOS source on vbp (W 96 um, L 0.5 um) beside a 4.6 kOhm RL. The source's share does not follow the supply and rises with temperature, so the half current now runs from 432 uA (slow, -20 C) to 877 uA (fast, 85 C), and 521 uA at slow and 85 C against 747 uA at fast and -20 C. With RF 2.9 kOhm and an 11 x 11 um output MIM the ac bench reads 0.790 GHz at slow and 85 C and 1.077 GHz at fast and -20 C on the schematic. At fast and -20 C the response holds near -2.5 dB from 0.7 to 1.0 GHz before it falls, so a shallower plateau was kept in preference to a higher slow edge.
+
+## Longer Mc noisier within the OTA's range
+
+What failed: lengthening Mc to 0.25 to 1 um, with its gate held 0.1 V above the OTA's 0.4 V floor at slow and -20 C, raised Mc's noise at fast and 85 C from 1.75 to 2.0 to 2.2 pA/rtHz (scratch device runs at 21.5 uA).
+
+Cause: a long pfet's threshold at slow and -20 C is about 1.1 V, so it has to run near threshold and be 7 to 140 um wide. The minimum-length device's threshold falls from 0.87 V to 0.39 V at fast and 85 C, which leaves it 0.36 V of overdrive.
+
+Fix: Mc stays at L 0.15 um, W 2.9 um, with 4.4 kOhm of source degeneration, which cuts its noise power by about 30%. Md and its replica are L 0.5 um with 22 kOhm in their sources, and Md's gate is filtered (300 kOhm, 16 x 16 um). The noise bench's balance_gm terms at fast and 85 C fell from 140 to 75 nA.
+
+## Balancing bump grew with the offset fixes
+
+What failed: a W 80 um, L 2 um OTA input pair raised the peaking at fast and -20 C from 1.89 to 2.49 dB and cut the balancing phase margin from 72 to 67 degrees.
+
+Cause: the pair's gates load the low-pass capacitors, and the sink mirror's gates with the cascodes' weak gm put the mirror pole near the loop's crossover.
+
+Fix: pair W 80 um, L 1 um, Ch 24 x 24 um and sinks W 3 um, L 15 um. The ac bench reads 1.80 dB at most and the loop bench 73.5 degrees or more. The offset's sigma at slow fell from 1.82 to 1.24 mV over 40 samples.
+
+## Photodiode noise test that could not fail
+
+What failed: the photodiode noise test passed although the density at 10 GHz was 0.53 of the expected value.
+
+Cause: np.allclose was called with its default absolute tolerance of 1e-8, while the densities are near 1e-24 A2/Hz, and the expected curve left out the series resistance and junction.
+
+Fix: the test uses no absolute tolerance and includes the series section in the expected curve for both noise sources. It fails on a silent or halved series resistance, doubled shot noise and a resistor pinned at 27 C.
+
+## Start-up fault read as an error, not a miss
+
+What failed: with the start-up device removed from the bias cell, signoff's fault run reported that no item of the startup row went from pass to fail. The start-up post script had exited with an error, which counts as a run with no value and not as a catch.
+
+Cause: a bias stuck in its zero-current state made the measurement raise an error instead of giving a time.
+
+Fix: a bias current that has not settled within 10% of its operating-point value when the run ends reads as not settled, and the time is reported as the run's length from release (about 4 us), a bound that fails the 2 us limit. The post refuses a run shorter than the limit, so the bound cannot pass. tests/test_startup.py holds both cases.
