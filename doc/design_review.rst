@@ -108,3 +108,115 @@ The first transistor design moved the TIA to an nfet_01v8_lvt input device with 
      - minor
      - The buffer biases its sinks from its own low-overdrive reference. The testmode bench prints the transimpedance of each code step.
      - testmode row at every corner (1.45% at slow). The mismatch run of the testmode bench is not built yet.
+
+Review of the first cut
+-----------------------
+
+The first transistor cut, which met every row on the schematic, was read as a designer would, netlists and waveforms, and its weak points were shown with short schematic runs at one corner each. Figures in the last column come from `signoff run signoff/basepeak.toml` with the extracted core unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Extraction would take the bandwidth at slow and 85 C below 0.65 GHz. The response lost 5.2 MHz for each fF from pd to tia_p there, and the TIA current, set by (vdd - VGS) / RL, ran from 352 uA at slow to 683 uA at fast.
+     - serious
+     - Each half takes part of its current from a PMOS source on vbp beside a 4.6 kOhm RL, and the TIA was re-centred. RF is shielded from the pd and tia_p wiring by grounded guards in the drawn core.
+     - bandwidth, transimpedance and peaking rows on the extracted core at every corner and temperature (0.766 GHz at slow and 85 C, 1.105 GHz at fast and -20 C). The extraction's bridge from pd and fbp to tia_p is 0.07 fF. The model bench that prints the bridge is not built yet.
+   * - 15
+     - The loop bench built the receiver from tia_half and balance_gm, so neither phase margin would see the extracted core.
+     - moderate
+     - core brings each RF's input end out as fbp and fbn, basepeak ties them to pd and pdd, and the loop bench instantiates core and opens the TIA loop between pd and fbp outside it.
+     - balance_pm and tia_pm rows on the extracted core (75 deg and 31 deg at their lowest).
+   * - 16
+     - Mc, Md and Md's replica chain added about 130 nA rms at fast and 85 C, against 42 nA in the budget.
+     - moderate
+     - Md's gate is filtered (300 kOhm, 16 x 16 um MIM), and Mc, Md and the replica have source degeneration. A longer Mc was tried and was noisier within the OTA's range (doc/failures.md).
+     - noise row at every corner and temperature; the noise bench lists its largest contributors. balance_gm's terms at fast and 85 C fell from 140 to 75 nA on the schematic.
+   * - 17
+     - At slow and -20 C Md gave 3.3 uA instead of 5 uA, set by DIBL, and about 1.5% of parts would drive Mc to cut-off in the dark.
+     - minor
+     - Md and its replica are L 0.5 um with 22 kOhm in their sources, and the replica sink is 0.73 of a vbn unit, so Is is 5.6 uA at slow and -20 C.
+     - offset bench, which prints mc_dark_ua and md_dark_ua in each sample (at slow, Mc at least 3.58 uA, Md 5.65 uA on average with one of 40 samples at 4.36 uA); offset row.
+   * - 18
+     - The ac bench took the bandwidth at the last falling -3 dB crossing, which overstates a response that dips below -3 dB and recovers.
+     - moderate
+     - benches/ac_post.py takes the first falling crossing above the 50 MHz mid-band point.
+     - tests/test_ac.py, whose dipped response must give the first crossing; bandwidth row.
+   * - 19
+     - The photodiode's 100 Ohm series resistance was noiseless in both models.
+     - minor
+     - Noisy series resistance in both models; the transit-time resistor stays noiseless.
+     - tests/test_photodiode.py at -20, 27 and 85 C; noise row.
+   * - 20
+     - The eye and function rows ran only at each corner's own temperature, so slow at 85 C and fast at -20 C never ran.
+     - minor
+     - The project's rows eye_temperature_ends and function_temperature_ends hold both at -20 and 85 C at every corner.
+     - those rows (33.4 mV at slow and -20 C at the lowest, no errors).
+   * - 21
+     - The offset's sigma was 1.65 mV at slow and one of 40 samples sat at 5.02 mV.
+     - minor
+     - The offset bench prints the signed dark and light offsets. The OTA's input pair is W 80 um, L 1 um and its sinks W 3 um, L 15 um.
+     - offset row (40 of 40 samples); the stretch row offset_light_3sigma (sigma 1.41 mV, three sigma 4.2 mV about a 0.21 mV mean).
+   * - 22
+     - The buffer's outputs rest at 0.10 to 0.17 V, which a sampler with an NMOS input could not use.
+     - minor
+     - The README's ports table states the range as a condition on the sampler.
+     - the ac bench prints out_cm_v (0.11 V at slow and -20 C to 0.19 V at fast and 85 C).
+   * - 23
+     - The sequencer's outputs reach freeze and code straight from zero-impedance bridges with 100 ps edges.
+     - minor
+     - The kit's standard-cell buffers are to sit between the bridges and the pins.
+     - testmode row. Not built yet.
+
+Review of the widened window
+----------------------------
+
+The PMOS source in each half, the new RL, RF and output capacitor, the fbp and fbn ports and the first-crossing bandwidth were reviewed against the specification alone, by hand and with short schematic runs at one corner each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The half is no longer near a one-pole amplifier. Its open-loop gain A0 is 21 to 28, its gain's -3 dB point 67 to 75 MHz, and its input capacitance falls from 355 to 496 fF at 20 MHz to about 260 fF at 1 GHz. A model that reads A0, w0 and Cin at fixed frequencies lands 11 to 30% below the transistors' bandwidth, or 5 to 11% above, against the 10% of the model-agreement row.
+     - moderate
+     - The model is to take A0 and RF at DC and fit w0 and Cin to the half's own closed-loop response, and to compare with the transistors at the plateau as well as at the crossing.
+     - model_agreement row at every corner. Not built yet.
+   * - 25
+     - A longer Mc breaks the balancing loop's range at slow and -20 C. At W 1 um, L 0.5 um Mc gives 14.1 of the 15.4 uA needed, and the output offset is 3.1 mV with no mismatch.
+     - moderate
+     - Mc stays at L 0.15 um and is widened to 2.9 um, with 4.4 kOhm of degeneration.
+     - the ac and offset benches' margins of Mc's gate to 0.4 V (0.038 V at the lowest over 40 samples at slow with the extracted core, a thin margin that the offset row still passes with 40 of 40 samples); offset row.
+   * - 26
+     - In the drawn core pd and fbp are separate nets, so a bridge check on pd alone misses RF's input end, and the top-level join is not extracted. The bridge costs 6.2 MHz per fF at slow and 85 C and 31 to 40 MHz per fF at fast and -20 C.
+     - minor
+     - The bridge is taken as the sum of pd to tia_p and fbp to tia_p (0.040 and 0.027 fF in the extraction). basepeak carries 1 fF for each join.
+     - bandwidth row on the extracted core. The model bench that prints the extracted bridge is not built yet.
+   * - 27
+     - Figures in the change's own text were wrong. The source carries 32 to 36 times the vbp unit current, not 24, because its L differs from the unit's. The two sources load vbp with 0.50 to 0.53 pF. The eye at fast and -20 C is 34.0 mV with the final source, not 38 mV. vbp reaches the differential output at 0.08 to 0.12 V/V at 50 MHz, so its noise is only partly common mode, and the bias block adds 18 to 30 nA.
+     - minor
+     - Corrected in these records and the README.
+     - none needed; the noise row holds the bias block's term.
+   * - 28
+     - The noise budget of 190 nA was out of date. The measured total was 219 to 281 nA before balance_gm's noise was cut.
+     - minor
+     - Budget restated at 0.22 to 0.28 uA, led by RF, the common-source devices and balance_gm.
+     - noise row (0.276 uA at the highest, fast and 85 C).
+   * - 29
+     - The offset budget of 1.3 mV was out of date. 40 samples at slow gave a sigma of 1.79 mV.
+     - minor
+     - The OTA's pair and sinks were resized (case 21).
+     - offset row and offset_light_3sigma (1.41 mV on the extracted core).
+
+Checked and found sound in the widened window: headroom at every corner and temperature (common-source device 0.11 V or more above saturation, cascode 0.23 V, PMOS source 0.71 V, buffer sinks 0.030 V at slow and 85 C), the balancing loop's range up to a 20 uA mean at slow and -20 C, start-up from a ramp and from the held zero-current state, stability (balancing loop 70.7 deg or more with a sensitivity peak of 2.0 dB or less) and a pessimistic extraction of 25 fF more on tia_p, 15 fF more on pd and 1 fF of bridge, which read 0.752 GHz at slow and 85 C.

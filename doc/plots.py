@@ -29,7 +29,7 @@ def eye_diagram(path):
     axes.axvline(prbs.UNIT_INTERVAL * 1e12, color="gray", linewidth=0.8)
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title("PRBS7, 1.25 Gb/s, 2 to 22 uA, typical: eye %.1f mV, %d errors" % (opening * 1e3, errors), fontsize=9)
+    axes.set_title("PRBS7, 1.25 Gb/s, 2 to 22 uA, typical, extracted core: eye %.1f mV, %d errors" % (opening * 1e3, errors), fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 
@@ -41,7 +41,7 @@ def response(path):
     axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1]))
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("transimpedance (dBOhm)")
-    axes.set_title("Photocurrent to outp - outn, 12 uA mean, typical", fontsize=9)
+    axes.set_title("Photocurrent to outp - outn, 12 uA mean, typical, extracted core", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
     axes.set_ylim(20 * np.log10(data[:, 1].max()) - 30, 20 * np.log10(data[:, 1].max()) + 3)
     figure.tight_layout()

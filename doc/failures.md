@@ -127,3 +127,11 @@ What failed: with the start-up device removed from the bias cell, signoff's faul
 Cause: a bias stuck in its zero-current state made the measurement raise an error instead of giving a time.
 
 Fix: a bias current that has not settled within 10% of its operating-point value when the run ends reads as not settled, and the time is reported as the run's length from release (about 4 us), a bound that fails the 2 us limit. The post refuses a run shorter than the limit, so the bound cannot pass. tests/test_startup.py holds both cases.
+
+## Layout rules that the first drawing of the core missed
+
+What failed: the first klayout.db drawing of the core stopped in Magic's DRC and in LVS on a handful of rules that the KLayout deck did not flag, and LVS refused the cell netlists.
+
+Cause: Magic keeps a standard-threshold gate 0.415 um from lvtn along the channel (lvtn.3b), so the strip between an lvt gate and a standard gate in one diffusion must be 0.6 um or more, while KLayout asks only the 0.18 um enclosure. Two lvt gates on either side of a 0.40 um strip left a 0.04 um lvtn gap (lvtn.2). A p+ diffusion that reached out of its n-well read in LVS as pd shorted to the substrate. A gate without a 0.13 um poly end cap on one side gave poly.7 and poly.8, and Magic asks 0.12 um of tap past a tap contact (licon.7). The estimated wire-load capacitors in tia_half and balance_gm are ideal elements, which LVS refuses.
+
+Fix: layout/core.py widens the shared strip between the common-source and cascode gates, covers every lvt strip with lvtn, keeps p+ diffusion 0.18 um inside its well and gives every gate its end caps. The wire-load capacitors left the two drawn cells, since the extraction now gives those loads. Magic's DRC log reports coordinates in a moved frame (27 um up here), while signoff's summary uses the layout's own.
