@@ -103,28 +103,26 @@ def label(layer, x, y, text):
 
 # vias and wires
 
+def cut_stack(x, y, cut, size, pads):
+    cbox(cut, x, y, size, size)
+    for layer, width, height in pads:
+        cbox(layer, x, y, width, height)
+
+
 def mcon(x, y):
-    cbox(MCON, x, y, 0.17, 0.17)
-    cbox(LI, x, y, 0.17, 0.35)
-    cbox(MET1, x, y, 0.26, 0.32)
+    cut_stack(x, y, MCON, 0.17, ((LI, 0.17, 0.35), (MET1, 0.26, 0.32)))
 
 
 def via1(x, y):
-    cbox(VIA1, x, y, 0.15, 0.15)
-    cbox(MET1, x, y, 0.32, 0.32)
-    cbox(MET2, x, y, 0.32, 0.32)
+    cut_stack(x, y, VIA1, 0.15, ((MET1, 0.32, 0.32), (MET2, 0.32, 0.32)))
 
 
 def via2(x, y):
-    cbox(VIA2, x, y, 0.2, 0.2)
-    cbox(MET2, x, y, 0.37, 0.37)
-    cbox(MET3, x, y, 0.37, 0.37)
+    cut_stack(x, y, VIA2, 0.2, ((MET2, 0.37, 0.37), (MET3, 0.37, 0.37)))
 
 
 def via3(x, y):
-    cbox(VIA3, x, y, 0.2, 0.2)
-    cbox(MET3, x, y, 0.38, 0.38)
-    cbox(MET4, x, y, 0.38, 0.38)
+    cut_stack(x, y, VIA3, 0.2, ((MET3, 0.38, 0.38), (MET4, 0.38, 0.38)))
 
 
 # risers closer than a via pitch share one pad on the bus
