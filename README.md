@@ -43,7 +43,7 @@ At fast and -20 C, the highest bandwidth of the window, the response holds betwe
 
 The output offset at slow has a sigma of 1.41 mV over the 40 samples (mean 0.21 mV), so three sigma is 4.2 mV. The standing current Is of Md is 5.65 uA on average at slow, and Mc still carries at least 3.58 uA in the dark in every sample.
 
-The whole `signoff run` of the receiver took 4 min 17 s of wall time on 8 cores, and that of the core 16 s.
+CI (`.ci/run` on a fresh clone, pytest and both configurations) took 3 min 12 s of wall time on 8 cores.
 
 ![eye at typical](doc/eye_typical.png) ![response at typical](doc/response_typical.png)
 
