@@ -22,9 +22,14 @@ ainputs [clock reset_n test] [clock_d reset_d test_d] logic_in
 .model logic_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 asequencer [clock_d reset_d test_d] [freeze_d code1_d code0_d strobe_d] null sequencer_model
 .model sequencer_model d_cosim(simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"])
-aoutputs [freeze_d code1_d code0_d strobe_d] [freeze code1 code0 strobe] logic_out
+aoutputs [freeze_d code1_d code0_d strobe_d] [freeze_drive code1_drive code0_drive strobe] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 rstrobe strobe 0 1meg
+
+* the kit's standard-cell buffers drive the pins, as the synthesised sequencer would
+xfreeze_buffer freeze_drive 0 0 vdd vdd freeze sky130_fd_sc_hd__buf_2
+xcode0_buffer code0_drive 0 0 vdd vdd code0 sky130_fd_sc_hd__buf_2
+xcode1_buffer code1_drive 0 0 vdd vdd code1 sky130_fd_sc_hd__buf_2
 
 .control
 set wr_singlescale

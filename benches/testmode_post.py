@@ -20,7 +20,10 @@ wrdata testmode_ac.txt zt
 
 
 def midband_deck(text):
-    """The run's own deck with the sequencer and its bridges replaced by an idle tester, for .ac."""
+    """The run's own deck with the sequencer and its bridges replaced by an idle tester, for .ac.
+
+    The pins' standard-cell buffers stay, with their inputs held low.
+    """
     kept = []
     inside_control = False
     for line in text.splitlines():
@@ -37,7 +40,7 @@ def midband_deck(text):
         kept.append(line)
     if not any(line.split()[:1] == ["xdut"] for line in kept if line.strip()):
         raise measure.MeasurementError("the run's deck has no receiver")
-    kept += ["r%s_idle %s 0 50" % (pin, pin) for pin in LOGIC_PINS]
+    kept += ["r%s_idle %s_drive 0 50" % (pin, pin) for pin in LOGIC_PINS]
     return "\n".join(kept) + "\n" + MIDBAND + ".end\n"
 
 

@@ -171,8 +171,8 @@ The first transistor cut, which met every row on the schematic, was read as a de
    * - 23
      - The sequencer's outputs reach freeze and code straight from zero-impedance bridges with 100 ps edges.
      - minor
-     - The kit's standard-cell buffers are to sit between the bridges and the pins.
-     - testmode row. Not built yet.
+     - The kit's standard-cell buffers (sky130_fd_sc_hd__buf_2, from its transistor netlist) sit between the bridges and the pins, and the mid-band .ac of the same deck holds their inputs low.
+     - testmode row at every corner; tests/test_testmode.py checks the mid-band deck.
 
 Review of the widened window
 ----------------------------

@@ -96,7 +96,7 @@ def test_midband_deck_drops_the_sequencer_and_idles_the_pins():
     assert "tran 0.2n 5u" not in deck
     assert "ac lin 1 50e6 50e6" in deck
     for pin in ("freeze", "code0", "code1"):
-        assert "r%s_idle %s 0 50" % (pin, pin) in lines
+        assert "r%s_idle %s_drive 0 50" % (pin, pin) in lines
     assert lines[-1] == ".end"
     assert deck.count(".control") == 1
 
