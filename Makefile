@@ -1,8 +1,11 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer layout layout-png eye plots test pytest signoff clean
+.PHONY: all sequencer layout layout-png eye plots flow test pytest signoff clean \
+	records record-testmode record-startup record-balance record-swing
 
 all: sequencer layout
 
@@ -23,13 +26,19 @@ layout-png: build/gds/core.gds layout/png.py
 benches/eye_light.sp: benches/prbs.py
 	$(PYTHON) benches/prbs.py > $@
 
+benches/eye_pattern.sp: benches/prbs.py
+	$(PYTHON) benches/prbs.py --pattern > $@
+
 eye: all
 	signoff sim signoff/basepeak.toml eye --corner typical
 
 plots: all
-	signoff sim signoff/basepeak.toml eye --corner typical
-	signoff sim signoff/basepeak.toml ac --corner typical
+	signoff sim signoff/basepeak.toml eye --corner typical --out build/plots/eye
+	signoff sim signoff/basepeak.toml ac noise --corner typical,slow,fast --out build/plots/small_signal
 	$(PYTHON) doc/plots.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
@@ -41,6 +50,36 @@ signoff: all
 	done
 
 test: pytest signoff
+
+# sweeps too long for CI; their logs in build/records are read into doc/datasheet.md
+CORNERS := typical slow fast
+RECORD = signoff sim records/records.toml
+
+records: record-testmode record-startup record-balance record-swing
+
+record-testmode: all
+	@mkdir -p build/records
+	for corner in $(CORNERS); do \
+		$(RECORD) testmode --corner $$corner --samples 40 || exit $$?; \
+	done 2>&1 | tee build/records/testmode.log
+
+record-startup: all
+	@mkdir -p build/records
+	for corner in $(CORNERS); do \
+		$(RECORD) startup_ramp --corner $$corner --at ramp=10n,100n,1u,10u,100u,1m || exit $$?; \
+	done 2>&1 | tee build/records/startup.log
+
+record-balance: all
+	@mkdir -p build/records
+	for corner in $(CORNERS); do \
+		$(RECORD) balance_range --corner $$corner || exit $$?; \
+	done 2>&1 | tee build/records/balance.log
+
+record-swing: all benches/eye_pattern.sp
+	@mkdir -p build/records
+	for corner in $(CORNERS); do \
+		$(RECORD) eye_amplitude --corner $$corner --at ipp=20u,50u,100u,200u,400u || exit $$?; \
+	done 2>&1 | tee build/records/swing.log
 
 clean:
 	rm -rf build

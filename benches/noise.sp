@@ -17,6 +17,8 @@ echo "zt_mid_ohm = $&zt_mid_ohm"
 set midband = $&zt_mid_ohm
 
 noise v(outp, outn) iphoto dec 20 1e6 1e9 1
+setplot noise1
+wrdata noise_density.txt inoise_spectrum
 setplot noise2
 let irn_ua = onoise_total / $midband * 1e6
 echo "irn_ua = $&irn_ua"

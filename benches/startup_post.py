@@ -10,11 +10,11 @@ RELEASE = 10e-9
 LIMIT = 2e-6
 
 
-def main():
+def main(runs):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     settled = measure.read_row(os.path.join(folder, "startup_op.txt"), 3)[1:]
     times = []
-    for name, reference in (("ramp", None), ("held", RELEASE)):
+    for name, reference in runs:
         data = measure.read_columns(os.path.join(folder, "startup_%s.txt" % name), 4)
         start = reference
         if start is None:
@@ -31,8 +31,12 @@ def main():
             times.append(ready - start)
     print("t_start_us = %.4f" % (max(max(times), 0.0) * 1e6))
 
+
 if __name__ == "__main__":
+    runs = (("ramp", None), ("held", RELEASE))
+    if sys.argv[1:] == ["--ramp-only"]:
+        runs = runs[:1]
     try:
-        main()
+        main(runs)
     except measure.MeasurementError as error:
         sys.exit("startup: %s" % error)

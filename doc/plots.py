@@ -4,6 +4,7 @@ import sys
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import matplotlib.ticker
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -12,11 +13,12 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 import prbs  # noqa: E402
 
-RUNS = os.path.join(ROOT, "build", "signoff")
+RUNS = os.path.join(ROOT, "build", "plots")
+CONDITIONS = [(corner, temp) for corner in ("slow", "typical", "fast") for temp in (-20, 27, 85)]
 
 
 def eye_diagram(path):
-    data = measure.read_columns(os.path.join(RUNS, "basepeak.sim.eye", "spec", "eye", "typical", "eye.txt"), 2)
+    data = measure.read_columns(os.path.join(RUNS, "eye", "spec", "eye", "typical", "eye.txt"), 2)
     bits = prbs.pattern()[len(prbs.prbs7()):]
     start = prbs.START + len(prbs.prbs7()) * prbs.UNIT_INTERVAL
     delay, opening, errors = measure.eye(data[:, 0], data[:, 1], bits, start, prbs.UNIT_INTERVAL)
@@ -34,20 +36,47 @@ def eye_diagram(path):
     figure.savefig(path)
 
 
+def run_folder(bench, corner, temp):
+    return os.path.join(RUNS, "small_signal", "spec", bench, "%s_temp_%d" % (corner, temp))
+
+
 def response(path):
-    folder = os.path.join(RUNS, "basepeak.sim.ac", "spec", "ac", "typical_temp_27")
-    data = measure.read_columns(os.path.join(folder, "response.txt"), 2)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1]))
+    colours = {"slow": "tab:blue", "typical": "tab:green", "fast": "tab:red"}
+    styles = {-20: ":", 27: "-", 85: "--"}
+    for corner, temp in CONDITIONS:
+        data = measure.read_columns(os.path.join(run_folder("ac", corner, temp), "response.txt"), 2)
+        axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), color=colours[corner], linestyle=styles[temp],
+                      linewidth=0.9, label="%s %d C" % (corner, temp))
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("transimpedance (dBOhm)")
-    axes.set_title("Photocurrent to outp - outn, 12 uA mean, typical, extracted core", fontsize=9)
+    axes.set_title("Photocurrent to outp - outn, 12 uA mean, extracted core", fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.set_ylim(20 * np.log10(data[:, 1].max()) - 30, 20 * np.log10(data[:, 1].max()) + 3)
+    axes.set_xlim(1e4, 1e10)
+    axes.set_ylim(40, 75)
+    axes.legend(fontsize=6, ncol=3, loc="lower center")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def noise_density(path):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner, temp, colour in (("typical", 27, "tab:green"), ("fast", 85, "tab:red"), ("slow", -20, "tab:blue")):
+        data = measure.read_columns(os.path.join(run_folder("noise", corner, temp), "noise_density.txt"), 2)
+        axes.loglog(data[:, 0], data[:, 1] * 1e12, color=colour, label="%s %d C" % (corner, temp))
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (pA/rtHz)")
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_yticks([3, 5, 10, 20, 30])
+    axes.set_title("Input-referred noise density, 12 uA mean, extracted core", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
 
 
 if __name__ == "__main__":
     eye_diagram(os.path.join(ROOT, "doc", "eye_typical.png"))
-    response(os.path.join(ROOT, "doc", "response_typical.png"))
+    response(os.path.join(ROOT, "doc", "response_corners.png"))
+    noise_density(os.path.join(ROOT, "doc", "noise_density.png"))

@@ -47,9 +47,9 @@ def write_case(folder, name, start, tau_n, tau_p, supply_ramp):
     np.savetxt(os.path.join(folder, "startup_%s.txt" % name), rows)
 
 
-def run_post(folder):
+def run_post(folder, *options):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "startup_post.py")],
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "startup_post.py"), *options],
                           capture_output=True, text=True, env=env)
 
 
@@ -102,3 +102,12 @@ def test_run_shorter_than_the_limit_fails(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "t_start_us" not in result.stdout
+
+
+def test_ramp_only_reads_the_ramp_alone(tmp_path):
+    np.savetxt(tmp_path / "startup_op.txt", [[0.0, 10e-6, 10e-6]])
+    write_case(tmp_path, "ramp", 0.9e-6, 0.3e-6, 0.1e-6, True)
+    result = run_post(tmp_path, "--ramp-only")
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "t_start_us") == pytest.approx(0.3 * np.log(10), rel=0.02)
+    assert "startup_held" not in result.stdout

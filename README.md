@@ -45,9 +45,9 @@ The output offset at slow has a sigma of 1.41 mV over the 40 samples (mean 0.21 
 
 CI (`.ci/run` on a fresh clone, pytest and both configurations) took 3 min 12 s of wall time on 8 cores.
 
-![eye at typical](doc/eye_typical.png) ![response at typical](doc/response_typical.png)
+![eye at typical](doc/eye_typical.png) ![response over the corners](doc/response_corners.png)
 
-The plots come from `make plots` (extracted core, typical).
+The plots come from `make plots` (extracted core, the eye at typical, the response at every corner and temperature).
 
 ## Layout
 
@@ -77,7 +77,7 @@ The project needs `signoff`, the sign-off command of this workplace, which judge
 - `make test` is what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/.
 - `make plots` remakes the two plots above, and `make layout` the core's GDS.
 
-Single benches run with `signoff sim signoff/basepeak.toml BENCH --corner typical`, where BENCH is one of pd, ac, noise, loop, startup, eye, offset and testmode, and `signoff sim signoff/core.toml core_ac --corner typical` runs the core's own bench.
+Single benches run with `signoff sim signoff/basepeak.toml BENCH --corner typical`, where BENCH is one of pd, ac, noise, loop, startup, eye, offset and testmode, and `signoff sim signoff/core.toml core_ac --corner typical` runs the core's own bench. `signoff sim signoff/basepeak.toml flow` (or `make flow`) routes the sequencer and times it, in about 2 minutes.
 
 | Folder | Contents |
 |---|---|
@@ -85,6 +85,7 @@ Single benches run with `signoff sim signoff/basepeak.toml BENCH --corner typica
 | layout/ | the klayout.db script that draws core, and the script that draws its picture |
 | benches/ | ngspice decks, the photodiode, sampler and tester models, and the measurement scripts |
 | rtl/, tb/ | the sequencer and its co-simulation wrapper |
+| flow/ | the sequencer's ORFS configuration and SDC, and the script that routes it and times both corners |
 | tests/ | pytest for the measurements and the photodiode model, and the planted faults in tests/faults |
 | signoff/ | the receiver's and the core's configurations, the locked limits and the pending list |
 | doc/ | design review, failure notes, plots |
