@@ -24,7 +24,7 @@ Review of the plan
      - The common-source device's gate-drain capacitance across RF adds (A0 + 1) times itself to the damping term, so the bandwidth falls to 0.58 to 0.63 GHz at fast and at slow 85 C.
      - serious
      - Cascode on the common-source device; bridging capacitance from pd to tia_p held to 2 fF; A0 of 8 or more at slow.
-     - bandwidth and peaking rows at every corner and temperature. The model bench that prints the bridging capacitance is not built yet.
+     - bandwidth and peaking rows at every corner and temperature. The model bench prints the bridging capacitance (bridge_ff).
    * - 3
      - The OTA's input noise reaches pd through Mc's gm times the OTA gain, 214 to 436 nA over 1 MHz to 1 GHz.
      - serious
@@ -127,7 +127,7 @@ The first transistor cut, which met every row on the schematic, was read as a de
      - Extraction would take the bandwidth at slow and 85 C below 0.65 GHz. The response lost 5.2 MHz for each fF from pd to tia_p there, and the TIA current, set by (vdd - VGS) / RL, ran from 352 uA at slow to 683 uA at fast.
      - serious
      - Each half takes part of its current from a PMOS source on vbp beside a 4.6 kOhm RL, and the TIA was re-centred. RF is shielded from the pd and tia_p wiring by grounded guards in the drawn core.
-     - bandwidth, transimpedance and peaking rows on the extracted core at every corner and temperature (0.766 GHz at slow and 85 C, 1.105 GHz at fast and -20 C). The extraction's bridge from pd and fbp to tia_p is 0.07 fF. The model bench that prints the bridge is not built yet.
+     - bandwidth, transimpedance and peaking rows on the extracted core at every corner and temperature (0.766 GHz at slow and 85 C, 1.105 GHz at fast and -20 C). The extraction's bridge from pd and fbp to tia_p is 0.07 fF, which the model bench prints as bridge_ff.
    * - 15
      - The loop bench built the receiver from tia_half and balance_gm, so neither phase margin would see the extracted core.
      - moderate
@@ -192,7 +192,7 @@ The PMOS source in each half, the new RL, RF and output capacitor, the fbp and f
      - The half is no longer near a one-pole amplifier. Its open-loop gain A0 is 21 to 28, its gain's -3 dB point 67 to 75 MHz, and its input capacitance falls from 355 to 496 fF at 20 MHz to about 260 fF at 1 GHz. A model that reads A0, w0 and Cin at fixed frequencies lands 11 to 30% below the transistors' bandwidth, or 5 to 11% above, against the 10% of the model-agreement row.
      - moderate
      - The model is to take A0 and RF at DC and fit w0 and Cin to the half's own closed-loop response, and to compare with the transistors at the plateau as well as at the crossing.
-     - model_agreement row at every corner. Not built yet.
+     - model_agreement row at every corner (1.19, 1.03 and 0.39% at typical, slow and fast). A0 and RF are read with fbp at AC ground, the gain that the paper's form needs, and w0 and Cin are fitted to the half's open-loop gain and input admittance from half to twice the natural frequency (doc/failures.md). The bench prints the largest difference from the transistors up to their crossing (0.70 dB at the most).
    * - 25
      - A longer Mc breaks the balancing loop's range at slow and -20 C. At W 1 um, L 0.5 um Mc gives 14.1 of the 15.4 uA needed, and the output offset is 3.1 mV with no mismatch.
      - moderate
@@ -202,7 +202,7 @@ The PMOS source in each half, the new RL, RF and output capacitor, the fbp and f
      - In the drawn core pd and fbp are separate nets, so a bridge check on pd alone misses RF's input end, and the top-level join is not extracted. The bridge costs 6.2 MHz per fF at slow and 85 C and 31 to 40 MHz per fF at fast and -20 C.
      - minor
      - The bridge is taken as the sum of pd to tia_p and fbp to tia_p (0.040 and 0.027 fF in the extraction). basepeak carries 1 fF for each join.
-     - bandwidth row on the extracted core. The model bench that prints the extracted bridge is not built yet.
+     - bandwidth row on the extracted core. The model bench reads the bridge from the extracted core and prints it (0.067 fF).
    * - 27
      - Figures in the change's own text were wrong. The source carries 32 to 36 times the vbp unit current, not 24, because its L differs from the unit's. The two sources load vbp with 0.50 to 0.53 pF. The eye at fast and -20 C is 34.0 mV with the final source, not 38 mV. vbp reaches the differential output at 0.08 to 0.12 V/V at 50 MHz, so its noise is only partly common mode, and the bias block adds 18 to 30 nA.
      - minor

@@ -49,6 +49,46 @@ CI (`.ci/run` on a fresh clone, pytest and both configurations) took 3 min 12 s 
 
 The plots come from `make plots` (extracted core, the eye at typical, the response at every corner and temperature).
 
+## Behavioural model
+
+The model in model/ cascades the photodiode's transit-time pole (1 kOhm and 352 fF, 0.452 GHz) with the second-order shunt-feedback TIA of "A High-Speed CMOS Integrated Optical Receiver With an Under-Damped TIA" (section II-B), with the bridge capacitance Cb from the TIA input to its output across RF:
+
+```
+Z(s) = A0 RF / ((A0 + 1 + s/w0) (1 + s RF Cb) + s RF Cin (1 + s/w0))
+```
+
+With Cb at zero this is the paper's form, so zeta and fn follow its equations (3) and (4). The bench `model` (model/bench.py) takes every parameter from simulations of the extracted core at the corner it runs at, and then runs the receiver's own .ac (benches/ac.sp) on the same netlist. Its bandwidth is the first falling -3 dB crossing above 50 MHz, as in the ac bench.
+
+| Parameter | Source |
+|---|---|
+| A0, RF | gain from pd to tia_p and tia_p's voltage over the current into fbp, at 10 kHz, with fbp held at AC ground and the DC loop closed through a choke (model/open_loop.sp) |
+| w0 | one-pole fit to the complex gain of the same run from half to twice the natural frequency, where the closed-loop poles lie |
+| Cin | least-squares capacitance of pd's admittance over the same band, less the bridge's Miller current |
+| Cb | capacitors from pd and fbp to tia_p in the extracted core |
+| circuit noise | .noise of the receiver from 1 MHz to 1 GHz at a 3 uA mean with the photodiode's shot noise silenced, over the 50 MHz transimpedance (model/noise.sp) |
+
+A0 is the gain with RF's input end at AC ground, so RF loads the output as it does in the loop. The half's output resistance is comparable to RF, and with this gain the paper's form is exact for a single-stage half. The photodiode's noise is 2q times the mean photocurrent through its pole over 1 MHz to 1 GHz. The SNR is the peak-to-peak signal over the root-sum-square of the two noise currents, at 5 uA peak-to-peak with a 3 uA mean (the eye bench's 2 and 22 uA levels scaled to 0.5 and 5.5 uA). The eye is the eye bench's PRBS7 pattern at 1.25 Gb/s through the model, referred to the input, and the bit-error ratio is that of a slicer in the middle of the eye with the total noise on each sample.
+
+The figures come from `signoff sim signoff/basepeak.toml model --corner CORNER`, each corner at its own temperature.
+
+| Figure | Typical | Slow, -20 C | Fast, 85 C | Limit |
+|---|---|---|---|---|
+| Model bandwidth against the transistors | 1.19 % | 1.03 % | 0.39 % | at most 10 % |
+| Model and transistor bandwidth | 0.919, 0.930 GHz | 0.818, 0.827 GHz | 1.000, 1.004 GHz | |
+| Largest difference up to the transistors' crossing | -0.46 dB | -0.70 dB | 0.22 dB | |
+| A0 | 14.10 | 14.43 | 12.30 | |
+| w0 | 0.221 GHz | 0.176 GHz | 0.299 GHz | |
+| RF | 2926 Ohm | 3238 Ohm | 2597 Ohm | |
+| Cin | 267.3 fF | 267.6 fF | 265.2 fF | |
+| Cb | 0.067 fF | 0.067 fF | 0.067 fF | |
+| Damping factor, natural frequency | 0.258, 0.823 GHz | 0.255, 0.705 GHz | 0.277, 0.958 GHz | |
+| Circuit noise, photodiode noise | 0.249, 0.022 uA | 0.211, 0.022 uA | 0.269, 0.022 uA | |
+| SNR at 5 uA peak-to-peak | 19.99 | 23.58 | 18.52 | at least 20 (stretch) |
+| Eye at 5 uA peak-to-peak, input-referred | 4.26 uA | 3.84 uA | 4.85 uA | |
+| Bit-error ratio at 5 uA peak-to-peak | 1e-17 | 1e-19 | 1e-19 | |
+
+The SNR goal is missed at typical (19.99) and fast (18.52). The circuit's own noise dominates there, and alone it would give 20.06 and 18.58. At the two ends of the bandwidth window the model reads 1.105 GHz against the transistors' 1.105 GHz (fast, -20 C) and 0.763 against 0.766 GHz (slow, 85 C), with `--at temp=-20` and `--at temp=85`. The signal half's own response at tia_p is 2 to 15% narrower than the receiver's, most at the fast corner, because vcas carries part of tia_p's swing into both cascodes and the difference of the two outputs cancels most of it (doc/failures.md). The model follows the differential output.
+
 ## Layout
 
 ![core layout](doc/core_layout.png)
@@ -77,7 +117,7 @@ The project needs `signoff`, the sign-off command of this workplace, which judge
 - `make test` is what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/.
 - `make plots` remakes the two plots above, and `make layout` the core's GDS.
 
-Single benches run with `signoff sim signoff/basepeak.toml BENCH --corner typical`, where BENCH is one of pd, ac, noise, loop, startup, eye, offset and testmode, and `signoff sim signoff/core.toml core_ac --corner typical` runs the core's own bench. `signoff sim signoff/basepeak.toml flow` (or `make flow`) routes the sequencer and times it, in about 2 minutes.
+Single benches run with `signoff sim signoff/basepeak.toml BENCH --corner typical`, where BENCH is one of pd, ac, noise, loop, startup, eye, offset, testmode and model, and `signoff sim signoff/core.toml core_ac --corner typical` runs the core's own bench. `signoff sim signoff/basepeak.toml flow` (or `make flow`) routes the sequencer and times it, in about 2 minutes.
 
 | Folder | Contents |
 |---|---|
@@ -86,6 +126,7 @@ Single benches run with `signoff sim signoff/basepeak.toml BENCH --corner typica
 | benches/ | ngspice decks, the photodiode, sampler and tester models, and the measurement scripts |
 | rtl/, tb/ | the sequencer and its co-simulation wrapper |
 | flow/ | the sequencer's ORFS configuration and SDC, and the script that routes it and times both corners |
-| tests/ | pytest for the measurements and the photodiode model, and the planted faults in tests/faults |
+| model/ | the behavioural model, its block decks and its command bench |
+| tests/ | pytest for the measurements, the photodiode model and the behavioural model, and the planted faults in tests/faults |
 | signoff/ | the receiver's and the core's configurations, the locked limits and the pending list |
 | doc/ | design review, failure notes, plots |

@@ -135,3 +135,19 @@ What failed: the first klayout.db drawing of the core stopped in Magic's DRC and
 Cause: Magic keeps a standard-threshold gate 0.415 um from lvtn along the channel (lvtn.3b), so the strip between an lvt gate and a standard gate in one diffusion must be 0.6 um or more, while KLayout asks only the 0.18 um enclosure. Two lvt gates on either side of a 0.40 um strip left a 0.04 um lvtn gap (lvtn.2). A p+ diffusion that reached out of its n-well read in LVS as pd shorted to the substrate. A gate without a 0.13 um poly end cap on one side gave poly.7 and poly.8, and Magic asks 0.12 um of tap past a tap contact (licon.7). The estimated wire-load capacitors in tia_half and balance_gm are ideal elements, which LVS refuses.
 
 Fix: layout/core.py widens the shared strip between the common-source and cascode gates, covers every lvt strip with lvtn, keeps p+ diffusion 0.18 um inside its well and gives every gate its end caps. The wire-load capacitors left the two drawn cells, since the extraction now gives those loads. Magic's DRC log reports coordinates in a moved frame (27 um up here), while signoff's summary uses the layout's own.
+
+## Model bandwidth 28 to 38% low with RF left floating
+
+What failed: a model whose A0 and w0 were read from the half with RF's input end floating (A0 29.8 and a -3 dB point of 46 MHz at typical), and whose Cin was read at 20 MHz, 0.1 GHz or 1 GHz (392, 319 and 267 fF), gave 0.57 to 0.67 GHz at typical against the transistors' 0.930 GHz (scratch runs of model/open_loop.sp).
+
+Cause: the paper's form assumes that the core amplifier drives RF from no output resistance. The half's output resistance is comparable to RF, so in the loop RF halves the gain (14.1 against 29.8 at typical) and moves its pole up. Below about 30 MHz the reading of Cin also holds the balancing loop's reaction through Mc.
+
+Fix: A0 and RF are read with RF's input end at AC ground while a choke keeps the DC loop closed. With that gain the form A RF / (1 + A + s RF Cin) is exact for a single-stage half. w0 and Cin are fitted from half to twice the natural frequency, and the model lies within 1.2% of the transistors at the three corners. With the fit band fixed anywhere from 0.05 to 1 GHz to 0.5 to 2 GHz instead, it stays within 3.5%.
+
+## Signal half narrower than the receiver
+
+What failed: the model's bandwidth lay within 1.2% of the receiver's at every corner, but up to 18% above the signal half's own response at tia_p. With fbp tied to pd, tia_p reads 0.938 GHz against 1.105 GHz at the output at fast and -20 C, 0.896 against 1.004 GHz at fast and 85 C, and 0.891 against 0.930 GHz at typical (scratch runs).
+
+Cause: vcas comes from a diode-connected W 1.36 um device over a 21.5 kOhm foot with no bypass, so its source impedance is some 25 kOhm. The cascodes' gate-drain capacitance ties it to tia_p, and it follows tia_p at about 0.2 V/V from 0.1 to 1 GHz. vcas moves both cascodes alike, so the current that it induces lowers the gain at tia_p but mostly cancels in the difference of the outputs. tia_n carries about a quarter of tia_p's swing near 1 GHz (fast, 85 C).
+
+Fix: none applied, since every row is judged on the differential output. In scratch runs a 2 pF capacitor from vcas to ground brought the half to 1.110 GHz against the receiver's 1.104 GHz at fast and -20 C, and the model then lay 2.4% above both. A MIM bypass on vcas would keep the dummy half quiet and stop the halves coupling through vcas.
