@@ -19,6 +19,8 @@ xmp3 vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16
 xmn3 vcas vcas foot vss sky130_fd_pr__nfet_01v8 w=1.36 l=0.15 nf=1 ad=0.39 as=0.39 pd=3.30 ps=3.30
 * 21.5 kOhm, about 0.24 V at 10 uA
 xrc foot vss vss sky130_fd_pr__res_high_po w=1.41 l=92
+* about 2 pf of gate on vcas, so the cascodes' shared gate does not follow tia_p
+xcvcas vss vcas vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * start-up
 * weak pull-up, nearly off once vbn is up (30 nA typical)

@@ -73,21 +73,21 @@ The figures come from `signoff sim signoff/basepeak.toml model --corner CORNER`,
 
 | Figure | Typical | Slow, -20 C | Fast, 85 C | Limit |
 |---|---|---|---|---|
-| Model bandwidth against the transistors | 1.19 % | 1.03 % | 0.39 % | at most 10 % |
-| Model and transistor bandwidth | 0.919, 0.930 GHz | 0.818, 0.827 GHz | 1.000, 1.004 GHz | |
-| Largest difference up to the transistors' crossing | -0.46 dB | -0.70 dB | 0.22 dB | |
+| Model bandwidth against the transistors | 1.64 % | 1.89 % | 2.06 % | at most 10 % |
+| Model and transistor bandwidth | 0.945, 0.929 GHz | 0.842, 0.826 GHz | 1.023, 1.003 GHz | |
+| Largest difference up to the transistors' crossing | -0.37 dB | -0.60 dB | 0.35 dB | |
 | A0 | 14.10 | 14.43 | 12.30 | |
-| w0 | 0.221 GHz | 0.176 GHz | 0.299 GHz | |
+| w0 | 0.232 GHz | 0.184 GHz | 0.315 GHz | |
 | RF | 2926 Ohm | 3238 Ohm | 2597 Ohm | |
-| Cin | 267.3 fF | 267.6 fF | 265.2 fF | |
+| Cin | 260.8 fF | 261.0 fF | 259.4 fF | |
 | Cb | 0.067 fF | 0.067 fF | 0.067 fF | |
-| Damping factor, natural frequency | 0.258, 0.823 GHz | 0.255, 0.705 GHz | 0.277, 0.958 GHz | |
+| Damping factor, natural frequency | 0.258, 0.854 GHz | 0.255, 0.731 GHz | 0.277, 0.995 GHz | |
 | Circuit noise, photodiode noise | 0.249, 0.022 uA | 0.211, 0.022 uA | 0.269, 0.022 uA | |
 | SNR at 5 uA peak-to-peak | 19.99 | 23.58 | 18.52 | at least 20 (stretch) |
-| Eye at 5 uA peak-to-peak, input-referred | 4.26 uA | 3.84 uA | 4.85 uA | |
-| Bit-error ratio at 5 uA peak-to-peak | 1e-17 | 1e-19 | 1e-19 | |
+| Eye at 5 uA peak-to-peak, input-referred | 4.41 uA | 3.74 uA | 4.90 uA | |
+| Bit-error ratio at 5 uA peak-to-peak | 6e-19 | 6e-19 | 5e-20 | |
 
-The SNR goal is missed at typical (19.99) and fast (18.52). The circuit's own noise dominates there, and alone it would give 20.06 and 18.58. At the two ends of the bandwidth window the model reads 1.105 GHz against the transistors' 1.105 GHz (fast, -20 C) and 0.763 against 0.766 GHz (slow, 85 C), with `--at temp=-20` and `--at temp=85`. The signal half's own response at tia_p is 2 to 15% narrower than the receiver's, most at the fast corner, because vcas carries part of tia_p's swing into both cascodes and the difference of the two outputs cancels most of it (doc/failures.md). The model follows the differential output.
+The SNR goal is missed at typical (19.99) and fast (18.52). The circuit's own noise dominates there, and alone it would give 20.06 and 18.58. At the two ends of the bandwidth window the model reads 1.131 GHz against the transistors' 1.104 GHz (fast, -20 C) and 0.784 against 0.766 GHz (slow, 85 C), with `--at temp=-20` and `--at temp=85`. The model follows the differential output, which the rows judge.
 
 ## Layout
 
