@@ -192,7 +192,7 @@ The PMOS source in each half, the new RL, RF and output capacitor, the fbp and f
      - The half is no longer near a one-pole amplifier. Its open-loop gain A0 is 21 to 28, its gain's -3 dB point 67 to 75 MHz, and its input capacitance falls from 355 to 496 fF at 20 MHz to about 260 fF at 1 GHz. A model that reads A0, w0 and Cin at fixed frequencies lands 11 to 30% below the transistors' bandwidth, or 5 to 11% above, against the 10% of the model-agreement row.
      - moderate
      - The model is to take A0 and RF at DC and fit w0 and Cin to the half's own closed-loop response, and to compare with the transistors at the plateau as well as at the crossing.
-     - model_agreement row at every corner (1.19, 1.03 and 0.39% at typical, slow and fast). A0 and RF are read with fbp at AC ground, the gain that the paper's form needs, and w0 and Cin are fitted to the half's open-loop gain and input admittance from half to twice the natural frequency (doc/failures.md). The bench prints the largest difference from the transistors up to their crossing (0.70 dB at the most).
+     - model_agreement row at every corner (1.64, 1.89 and 2.06% at typical, slow and fast). A0 and RF are read with fbp at AC ground, the gain that the paper's form needs, and w0 and Cin are fitted to the half's open-loop gain and input admittance from half to twice the natural frequency (doc/failures.md). The bench prints the largest difference from the transistors up to their crossing (0.70 dB at the most).
    * - 25
      - A longer Mc breaks the balancing loop's range at slow and -20 C. At W 1 um, L 0.5 um Mc gives 14.1 of the 15.4 uA needed, and the output offset is 3.1 mV with no mismatch.
      - moderate
