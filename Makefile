@@ -35,6 +35,7 @@ eye: all
 plots: all
 	signoff sim signoff/basepeak.toml eye --corner typical --out build/plots/eye
 	signoff sim signoff/basepeak.toml ac noise --corner typical,slow,fast --out build/plots/small_signal
+	signoff sim signoff/basepeak.toml model --corner typical,slow,fast --out build/plots/model
 	$(PYTHON) doc/plots.py
 
 flow:

@@ -13,8 +13,8 @@ vcopy_n copy_n 0 0.5
 xcopy_p copy_p xdut.vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vcopy_p copy_p 0 0.5
 
-* the step stays below a fiftieth of the ramp, and below 1 ns on the fastest one
-.tran {min(1n, ramp/50)} {stop} uic
+* the step scales with the ramp, since ngspice caps its internal step at it
+.tran {max(0.2n, ramp/2000)} {stop} uic
 
 .control
 set wr_singlescale

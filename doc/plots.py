@@ -9,9 +9,11 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
 
 import measure  # noqa: E402
 import prbs  # noqa: E402
+import receiver  # noqa: E402
 
 RUNS = os.path.join(ROOT, "build", "plots")
 CONDITIONS = [(corner, temp) for corner in ("slow", "typical", "fast") for temp in (-20, 27, 85)]
@@ -76,7 +78,44 @@ def noise_density(path):
     figure.savefig(path)
 
 
+def model_figures(corner):
+    path = os.path.join(RUNS, "model", "spec", "model", corner, "command.log")
+    figures = {}
+    with open(path) as stream:
+        for line in stream:
+            name, equals, value = line.partition(" = ")
+            if equals:
+                figures[name.strip()] = float(value)
+    return figures
+
+
+def bit_error_ratio(path):
+    # the light's levels scale as the eye bench's 2 and 22 uA, so the mean is 0.6 of the swing
+    swings = np.linspace(0.5e-6, 6e-6, 23)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for corner, colour in (("slow", "tab:blue"), ("typical", "tab:green"), ("fast", "tab:red")):
+        figures = model_figures(corner)
+        tia = receiver.Tia(figures["a0"], 2 * np.pi * figures["w0_ghz"] * 1e9, figures["rf_ohm"],
+                           figures["cin_ff"] * 1e-15, figures["bridge_ff"] * 1e-15)
+        _, unit_opening, _ = receiver.eye(tia, 1.0)
+        ratios = []
+        for swing in swings:
+            noise = np.hypot(figures["circuit_noise_ua"] * 1e-6, receiver.photodiode_noise(0.6 * swing))
+            ratios.append(receiver.ber_log10(unit_opening * swing, noise))
+        axes.plot(swings * 1e6, ratios, color=colour, label=corner, linestyle={"slow": "--"}.get(corner, "-"))
+    axes.axhline(-12, color="gray", linewidth=0.8)
+    axes.set_xlabel("photocurrent, peak-to-peak (uA)")
+    axes.set_ylabel("log10 bit-error ratio")
+    axes.set_ylim(-20, 0)
+    axes.set_title("Model, PRBS7 at 1.25 Gb/s, parameters from the extracted core", fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 if __name__ == "__main__":
     eye_diagram(os.path.join(ROOT, "doc", "eye_typical.png"))
     response(os.path.join(ROOT, "doc", "response_corners.png"))
     noise_density(os.path.join(ROOT, "doc", "noise_density.png"))
+    bit_error_ratio(os.path.join(ROOT, "doc", "model_ber.png"))
