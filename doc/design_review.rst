@@ -77,7 +77,7 @@ Second review of the plan
      - The only start-up case was a 1 us supply ramp, whose capacitive kick starts the beta multiplier even without a start-up circuit.
      - serious
      - A second run at full supply holds vbp at vdd and vbn at 0 with bench switches until 10 ns; the slower of the two runs is reported.
-     - startup row at every corner (startup_held_n_us and startup_held_p_us are printed beside the ramp figures). The planted fault that removes the start-up device is not built yet.
+     - startup row at every corner (startup_held_n_us and startup_held_p_us are printed beside the ramp figures). The planted fault circuit_no_startup removes the start-up device, and the startup row catches it.
    * - 11
      - A test program that switches iref on together with TEST leaves the 10 pF pin near 0.2 V when the strobes come, and a good part is rejected.
      - serious
@@ -102,7 +102,7 @@ The first transistor design moved the TIA to an nfet_01v8_lvt input device with 
      - The lowest schematic bandwidth, 0.658 GHz at slow and 85 C, left no room for the 2 fF allowed from pd to tia_p and for wiring at pd and tia_p. With 2 fF alone it fell to 0.649 GHz, and fast at -20 C lost 9%.
      - serious
      - The 2 fF bridge is in the schematic, and the TIA was re-centred over every corner and temperature. The lowest bandwidth is now 0.68 GHz (slow, 85 C). Reaching 0.70 GHz at both ends is still open.
-     - bandwidth row at every corner and temperature; the extracted core's run is not built yet.
+     - bandwidth row at every corner and temperature, on the extracted core since case 14.
    * - 13
      - The follower sinks at the edge of saturation made the transimpedance rise with the code, so the DC slope exceeded the mid-band value by 1.4 to 3.8% at slow, against 1% in the test-mode budget.
      - minor
