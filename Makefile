@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer layout layout-png eye plots flow test pytest signoff clean \
+.PHONY: all sequencer sequencer-bench layout layout-png eye plots flow test pytest signoff clean \
 	records record-testmode record-startup record-balance record-swing
 
 all: sequencer layout
@@ -14,6 +14,9 @@ sequencer: build/sequencer.vvp
 build/sequencer.vvp: rtl/sequencer.sv tb/sequencer_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -Wall -o $@ -s sequencer_cosim $^
+
+sequencer-bench:
+	$(PYTHON) benches/sequencer_bench.py
 
 layout: build/gds/core.gds
 

@@ -116,17 +116,18 @@ The project needs `signoff`, the sign-off command of this workplace, which judge
 - `make eye` runs the whole receiver's eye bench at the typical corner and prints the eye, the bit errors and the power.
 - `make test` is what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/.
 - `make plots` remakes the two plots above, and `make layout` the core's GDS.
+- `make sequencer-bench` runs the sequencer's self-checking testbench and its reset test in Icarus, and prints the failed checks and the outputs left unknown after reset.
 
-Single benches run with `signoff sim signoff/basepeak.toml BENCH --corner typical`, where BENCH is one of pd, ac, noise, loop, startup, eye, offset, testmode and model, and `signoff sim signoff/core.toml core_ac --corner typical` runs the core's own bench. `signoff sim signoff/basepeak.toml flow` (or `make flow`) routes the sequencer and times it, in about 2 minutes.
+Single benches run with `signoff sim signoff/basepeak.toml BENCH --corner typical`, where BENCH is one of pd, ac, noise, loop, startup, eye, offset, testmode and model, and `signoff sim signoff/core.toml core_ac --corner typical` runs the core's own bench. `signoff sim signoff/basepeak.toml sequencer` runs the sequencer's testbenches, and `signoff sim signoff/basepeak.toml flow` (or `make flow`) routes the sequencer and times it in about 2 minutes. Neither has a corner.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file: tia_half, balance_gm, balance_lpf, buffer, injector, bias, and the levels core and basepeak |
 | layout/ | the klayout.db script that draws core, and the script that draws its picture |
-| benches/ | ngspice decks, the photodiode, sampler and tester models, and the measurement scripts |
-| rtl/, tb/ | the sequencer and its co-simulation wrapper |
+| benches/ | ngspice decks, the photodiode, sampler and tester models, the measurement scripts, and the runner of the sequencer's testbenches |
+| rtl/, tb/ | the sequencer, its co-simulation wrapper, its self-checking testbench and its Icarus reset test |
 | flow/ | the sequencer's ORFS configuration and SDC, and the script that routes it and times both corners |
 | model/ | the behavioural model, its block decks and its command bench |
-| tests/ | pytest for the measurements, the photodiode model and the behavioural model, and the planted faults in tests/faults |
+| tests/ | pytest for the measurements, the photodiode model, the behavioural model and the sequencer's runner, and the planted faults in tests/faults |
 | signoff/ | the receiver's and the core's configurations, the locked limits and the pending list |
 | doc/ | design review, failure notes, plots |
