@@ -6,15 +6,11 @@ vsupply vdd 0 {vdd}
 iphoto 0 light dc 0
 
 .control
-dc iphoto 0 100u 0.5u
-let offset_mv = (v(outp) - v(outn)) * 1e3
-let size_mv = abs(offset_mv)
-* the first mean at which the offset leaves 5 mV ends the range
-meas dc range_a when size_mv=5 rise=1
-let range_ua = range_a * 1e6
-echo "range_ua = $&range_ua"
-let mc_gate_v = v(xdut.xcore.xbalance_hold)
-meas dc mc_gate_at_range find mc_gate_v at=range_a
-echo "mc_gate_at_range_v = $&mc_gate_at_range"
+dc iphoto 0 200u 1u
+let offset = v(outp) - v(outn)
+let mc_gate = v(xdut.xcore.xbalance_hold)
+set wr_singlescale
+option numdgt=7
+wrdata balance_range.txt offset mc_gate
 .endc
 .end

@@ -1,0 +1,46 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+def run_post(folder, mean, offset):
+    np.savetxt(folder / "balance_range.txt", np.column_stack([mean, offset, 0.5 + 0 * mean]))
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "balance_range_post.py")],
+                          capture_output=True, text=True, env=env)
+
+
+def figure(output, name):
+    for line in output.splitlines():
+        if line.startswith(name + " = "):
+            return float(line.split("=")[1])
+    raise AssertionError("%s not printed" % name)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_range_ends_where_the_offset_first_leaves_5_mv(tmp_path, sign):
+    mean = np.linspace(0, 100e-6, 101)
+    offset = sign * np.where(mean < 60e-6, 0.1e-3, 0.1e-3 + (mean - 60e-6) * 1e3)
+    result = run_post(tmp_path, mean, offset)
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "range_ua") == pytest.approx(64.9, rel=1e-3)
+
+
+def test_range_beyond_the_sweep_reads_as_a_bound(tmp_path):
+    mean = np.linspace(0, 200e-6, 201)
+    result = run_post(tmp_path, mean, 1e-3 * np.ones_like(mean))
+    assert result.returncode == 0, result.stderr
+    assert figure(result.stdout, "range_above_ua") == pytest.approx(200.0)
+    assert "range_ua =" not in result.stdout
+
+
+def test_offset_out_of_range_in_the_dark_fails(tmp_path):
+    mean = np.linspace(0, 100e-6, 101)
+    result = run_post(tmp_path, mean, 6e-3 * np.ones_like(mean))
+    assert result.returncode != 0
+    assert " = " not in result.stdout
