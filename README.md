@@ -20,28 +20,35 @@ basepeak is the receiver front end of a 1.25 Gb/s short-reach optical link on SK
 
 ## Results
 
+The datasheet (doc/datasheet.md) gives every figure with its conditions, source and bench, and the records of the sweeps too long for CI.
+
 The drawn core (both TIA halves and balance_gm) is simulated from its extracted layout in every receiver bench. The buffer, low-pass, injector and bias are schematic, with junction areas and estimated wire loads. Every figure below comes from `signoff run signoff/basepeak.toml` as CI runs it (build/signoff/basepeak/spec/values.csv), with the extracted core and the other blocks schematic. The typical column is tt, 1.8 V, 27 C. The last column gives the worst value over the slow and fast corners and, for the small-signal rows and the eye, over -20, 27 and 85 C.
 
 | Figure | Typical | Limit | Worst over corners |
 |---|---|---|---|
-| Vertical eye, PRBS7 at 1.25 Gb/s, 2 to 22 uA | 37.3 mV | at least 10 mV | 33.4 mV (slow, -20 C) |
+| Vertical eye, PRBS7 at 1.25 Gb/s, 2 to 22 uA | 37.3 mV | at least 10 mV | 33.3 mV (slow, -20 C) |
 | Bit errors, every corner and both temperature ends | 0 | 0 | 0 |
 | Total power | 3.01 mW | at most 10 mW | typical only |
-| Mid-band transimpedance (50 MHz) | 67.0 dBOhm | at least 60 dBOhm | 65.5 dBOhm (fast, -20 C) |
-| Bandwidth, photodiode attached | 0.930 GHz | at least 0.65 GHz | 0.766 GHz (slow, 85 C) |
-| Peaking above mid-band | 1.54 dB | at most 3 dB | 1.86 dB (slow, 85 C) |
+| Mid-band transimpedance (50 MHz) | 67.0 dBOhm | at least 60 dBOhm | 65.6 dBOhm (fast, -20 C) |
+| Bandwidth, photodiode attached | 0.929 GHz | at least 0.65 GHz | 0.766 GHz (slow, 85 C) |
+| Peaking above mid-band | 1.54 dB | at most 3 dB | 1.87 dB (slow, 85 C) |
 | Low cutoff of the balancing loop | 0.29 MHz | at most 2 MHz | 0.37 MHz (fast, -20 C) |
 | Input-referred noise, 1 MHz to 1 GHz | 0.257 uA | at most 0.4 uA | 0.276 uA (fast, 85 C) |
 | Balancing loop phase margin | 76 deg | at least 60 deg | 75 deg (fast, 85 C) |
-| TIA loop phase margin | 34 deg | recorded | 31 deg (slow, -20 C) |
-| Bias start-up time | 0.35 us | at most 2 us | 0.53 us (slow) |
+| TIA loop phase margin | 29 deg | recorded | 27 deg (slow, -20 C) |
+| Bias start-up time | 0.33 us | at most 2 us | 0.50 us (slow) |
 | Test-mode transimpedance error | 1.1 % | at most 5 % | 1.5 % (slow) |
 | Output offset within 5 mV, 40 mismatch samples | | at least 0.95 | 1.0 (slow) |
 | Photodiode model alone into 50 Ohm | 0.451 GHz | 0.44 to 0.46 GHz | |
+| Model bandwidth against the transistors | 1.64 % | at most 10 % | 2.06 % (fast) |
+| Model SNR at 5 uA peak-to-peak (stretch) | 19.99 | at least 20 | 18.52 (fast), missed |
+| Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0 | |
+| Sequencer setup and hold slack, 5% derate | 12.05 ns, 0.16 ns | at least 0 | slow and fast cells |
+| Sequencer routing violations | 0 | 0 | |
 
 At fast and -20 C, the highest bandwidth of the window, the response holds between -1.5 and -2.0 dB from 0.5 to 1.0 GHz before it falls, so its first -3 dB crossing is 1.105 GHz. The bandwidth at slow and 85 C, the low edge, keeps 18% above the limit on the extraction. The extracted capacitance from pd and fbp to tia_p is 0.07 fF, against the 2 fF allowed. At typical and fast the peaking figure is the balancing loop's bump near 1 MHz (1.5 to 1.6 dB), and the high-frequency response rises at most 0.7 dB. At slow the TIA's own peak near 0.6 GHz is the larger, 1.77 to 1.86 dB, since the half's open-loop gain is highest there and its damping lowest.
 
-The output offset at slow has a sigma of 1.41 mV over the 40 samples (mean 0.21 mV), so three sigma is 4.2 mV. The standing current Is of Md is 5.65 uA on average at slow, and Mc still carries at least 3.58 uA in the dark in every sample.
+The output offset at slow has a sigma of 1.41 mV over the 40 samples (mean 0.21 mV), so three sigma is 4.2 mV. The standing current Is of Md is 5.66 uA on average at slow (one of the 40 samples reads 4.43 uA), and Mc still carries at least 3.71 uA in the dark in every sample.
 
 CI (`.ci/run` on a fresh clone, pytest and both configurations) took 3 min 12 s of wall time on 8 cores.
 
@@ -111,7 +118,7 @@ The sequencer (rtl/sequencer.sv) has the ports clk (50 MHz tester clock), rst_n 
 
 ## Building and checking
 
-The project needs `signoff`, the sign-off command of this workplace, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. Today the verdict is SIGNOFF OPEN, because the parts listed in signoff/pending are not built yet. It also needs ngspice 45 with XSPICE and its Icarus co-simulation (ivlng), Icarus Verilog, make, Python 3 with numpy, scipy, pytest, matplotlib and klayout, Magic and netgen for the drawn core, and the SKY130 PDK under $PDK_ROOT.
+The project needs `signoff`, the sign-off command of this workplace, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS, and signoff/pending is empty. The model's SNR goal, a stretch row that gates nothing, is missed at typical and fast. It also needs ngspice 45 with XSPICE and its Icarus co-simulation (ivlng), Icarus Verilog, make, Python 3 with numpy, scipy, pytest, matplotlib and klayout, Magic and netgen for the drawn core, and the SKY130 PDK under $PDK_ROOT.
 
 - `make eye` runs the whole receiver's eye bench at the typical corner and prints the eye, the bit errors and the power.
 - `make test` is what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/.
@@ -130,4 +137,4 @@ Single benches run with `signoff sim signoff/basepeak.toml BENCH --corner typica
 | model/ | the behavioural model, its block decks and its command bench |
 | tests/ | pytest for the measurements, the photodiode model, the behavioural model and the sequencer's runner, and the planted faults in tests/faults |
 | signoff/ | the receiver's and the core's configurations, the locked limits and the pending list |
-| doc/ | design review, failure notes, plots |
+| doc/ | datasheet, design review, failure notes, plots |

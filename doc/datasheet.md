@@ -1,0 +1,117 @@
+# basepeak
+
+basepeak is the receiver front end of a 1.25 Gb/s short-reach optical link on SKY130. It turns the current of a slow on-chip photodiode (0.45 GHz on its own) into a differential voltage for a data-recovery sampler. An under-damped shunt-feedback transimpedance amplifier (TIA) lifts the response where the photodiode rolls off, so the receiver's bandwidth reaches 0.77 GHz or more at every corner with no equalizer. It is built from 1.8 V devices (nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1) on one 1.62 to 1.98 V supply, over -20 to 85 C.
+
+## Block diagram
+
+```
+            vdd
+             |
+ photodiode  |   tia_half (signal)                       buffer             sampler
+ (bench) ---pd--[lvt CS, cascode, RL, Isrc, RF, CL]--tia_p--[lvt follower]--outp--|| 50 fF
+             |                                                     |
+  injector --+    balance_gm <---- balance_lpf <-------------------+
+  (iref,     |    (OTA, freeze,     (RC, 2.9 MHz)                  |
+   code)     |     Ch, Mc, Md)                                     |
+ dummy pd --pdd-[lvt CS, cascode, RL, Isrc, RF, CL]--tia_n--[lvt follower]--outn--|| 50 fF
+                  tia_half (dummy)
+            bias (beta multiplier with start-up): vbn, vbp, vcas
+            core (drawn): both tia_half instances and balance_gm
+ sequencer.sv: clk, rst_n, test -> freeze, code[1:0], strobe
+```
+
+Each TIA half is a cascoded common-source stage on an nfet_01v8_lvt device (W 68 um, L 0.15 um) with a 2.9 kOhm feedback resistor and a 0.25 pF output capacitor. Its current comes partly from a 4.6 kOhm load resistor and partly from a PMOS source on the bias line, which does not follow the supply, so the natural frequency spreads less over the corners. The second half sees only a dummy photodiode and gives the reference output. The balancing loop low-passes both buffer outputs, and a folded-cascode OTA integrating onto Ch sets Mc, which sources the mean photocurrent into pd, while a matched fixed source Md feeds pdd. The buffer's low-threshold source followers drive the sampler. In test mode the injector draws 0, 5, 10 or 15 uA from pd, mirrored from the tester's reference current, so a tester can measure the transimpedance with no light.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, ground |
+| pd | analog in | photodiode cathode, signal TIA input; light draws current out of pd |
+| pdd | analog in | dummy photodiode cathode, dummy TIA input |
+| outp, outn | analog out | differential output to the sampler, outp rises with light. The common mode rests at 0.11 V (slow, -20 C) to 0.19 V (fast, 85 C), so the sampler's input pair must be PMOS. Each output is specified into 50 fF. |
+| iref | analog in | 5 uA test reference current, sourced by the tester into the pin. It must be applied at least 5 us before TEST rises, so that the pin and the mirror have settled. |
+| freeze | logic in | 1 holds the balancing loop (Ch keeps Mc's gate) |
+| code0, code1 | logic in | injector code, 5 uA a unit drawn from pd |
+
+## Test sequencer
+
+The sequencer (rtl/sequencer.sv, synthesised to sky130_fd_sc_hd) turns the tester's TEST into the freeze and code steps. Its ports are clk (the tester's 50 MHz clock), rst_n (asynchronous, active low), test (asynchronous), freeze, code[1:0] and strobe. After reset every output is 0. test passes a two-flop synchroniser, so freeze rises on the second or third clock edge after test. Counting clock cycles from the edge that sets freeze:
+
+| Cycles | code | strobe | freeze |
+|---|---|---|---|
+| 0 to 3 | 0 | 0 | 1 |
+| 4 to 7 | 0 | 1 in cycle 7 | 1 |
+| 8 to 11 | 1 | 1 in cycle 11 | 1 |
+| 12 to 15 | 2 | 1 in cycle 15 | 1 |
+| 16 to 19 | 3 | 1 in cycle 19 | 1 |
+| 20 until test falls | 0 | 0 | 1 |
+
+When the synchronised test falls, at any point of the sequence, code returns to 0 on the next edge and freeze is released one cycle later. A tester reads outp - outn while strobe is high and takes the transimpedance as the slope of the four readings against 0, 5, 10 and 15 uA. An asserted rst_n clears every output at once. The sequencer's outputs reach the freeze and code pins through standard-cell buffers.
+
+## Electrical characteristics
+
+The conditions are those of the benches unless a row says otherwise: the photodiode bench model on pd and its dark copy on pdd, 50 fF on each output, a 12 uA mean photocurrent, the tester idle (freeze and code low through 50 Ohm, no reference current). Typical is tt, 1.8 V, 27 C. The worst column covers slow (ss, 1.62 V, high resistance and capacitance) and fast (ff, 1.98 V, low resistance and capacitance), each at -20, 27 and 85 C where the row says so, and otherwise slow at -20 C and fast at 85 C. In the source column, extracted means the drawn core (both TIA halves and balance_gm) from its Magic extraction, with the buffer, low-pass, injector and bias from their schematics with junction areas and estimated wire loads. Model means the behavioural model with parameters from the extracted core at the same corner. Every figure comes from `signoff run signoff/basepeak.toml` as CI runs it (build/signoff/basepeak/spec/values.csv), except the core's own row, which comes from `signoff run signoff/core.toml`.
+
+| Parameter | Conditions | Typical | Worst over corners | Limit | Source | Bench |
+|---|---|---|---|---|---|---|
+| Bandwidth, photodiode attached | first -3 dB crossing above 50 MHz, three temperatures | 0.929 GHz | 0.766 GHz (slow, 85 C) | at least 0.65 GHz | extracted | ac |
+| Mid-band transimpedance | 50 MHz, photocurrent to outp - outn, three temperatures | 67.0 dBOhm | 65.6 dBOhm (fast, -20 C) | at least 60 dBOhm | extracted | ac |
+| Peaking above mid-band | whole response, three temperatures | 1.54 dB | 1.87 dB (slow, 85 C) | at most 3 dB | extracted | ac |
+| Low cutoff | balancing loop, three temperatures | 0.29 MHz | 0.37 MHz (fast, -20 C) | at most 2 MHz | extracted | ac |
+| Input-referred noise | 1 MHz to 1 GHz, .noise, three temperatures | 0.257 uA | 0.276 uA (fast, 85 C) | at most 0.4 uA | extracted | noise |
+| Vertical eye | PRBS7 at 1.25 Gb/s, 2 to 22 uA, -20 and 85 C as well | 37.3 mV | 33.3 mV (slow, -20 C) | at least 10 mV | extracted | eye |
+| Bit errors | as the eye | 0 | 0 | 0 | extracted | eye |
+| Total power | during the eye run | 3.01 mW | | at most 10 mW | extracted | eye |
+| Output common mode | (outp + outn) / 2, three temperatures | 0.138 V | 0.107 to 0.189 V | | extracted | ac |
+| Balancing loop phase margin | loop broken at the low-pass inputs, three temperatures | 76 deg | 75 deg (fast, 85 C) | at least 60 deg | extracted | loop |
+| TIA loop phase margin | loop broken between pd and fbp, three temperatures | 29 deg | 27 deg (slow, -20 C) | recorded | extracted | loop |
+| Bias start-up time | 1 us supply ramp, and full supply from the zero-current state | 0.33 us | 0.50 us (slow) | at most 2 us | extracted | startup |
+| Test-mode transimpedance error | dark, sequencer in Icarus, against the 50 MHz value | 1.09 % | 1.50 % (slow) | at most 5 % | extracted | testmode |
+| Output offset within 5 mV | slow, 40 mismatch samples, dark and 12 uA | | 40 of 40 | at least 95 % | extracted | offset |
+| Output offset, sigma | slow, 40 mismatch samples, 12 uA | | 1.41 mV (mean 0.21 mV) | 3 sigma within 5 mV (project's stretch row, met) | extracted | offset |
+| Standing current Is of Md | slow, 40 samples, dark | | 5.66 uA mean, 4.43 uA lowest | | extracted | offset |
+| Core transimpedance | tia_p - tia_n at 50 MHz, core alone with its bias from references, three temperatures | 68.6 dBOhm | 67.1 dBOhm (fast, -20 C) | at least 60 dBOhm | extracted | core_ac |
+| Photodiode model bandwidth | alone into 50 Ohm | 0.451 GHz | 0.451 GHz | 0.44 to 0.46 GHz | bench model | pd |
+| Model bandwidth against the transistors | model against the ac bench at the same corner | 1.64 % | 2.06 % (fast) | at most 10 % | model | model |
+| Model SNR | 5 uA peak-to-peak, 3 uA mean | 19.99 | 18.52 (fast) | at least 20 (stretch, missed at typical and fast) | model | model |
+| Sequencer setup slack | routed, ss 100 C 1.60 V cells, 5% derate, 20 ns clock | 12.05 ns | | at least 0 | routed netlist | flow |
+| Sequencer hold slack | routed, ff -40 C 1.95 V cells, 5% derate | 0.16 ns | | at least 0 | routed netlist | flow |
+| Sequencer routing violations | detailed routing | 0 | | 0 | routed layout | flow |
+| Sequencer testbench failures | self-checking testbench against a reference model | 0 | | 0 | RTL | sequencer |
+| Sequencer outputs unknown after reset | Icarus reset test | 0 | | 0 | RTL | sequencer |
+
+The peaking is the balancing loop's bump near 1 MHz at typical and fast. At slow the TIA's own peak near 0.6 GHz is the larger, because the half's open-loop gain is highest there and its damping lowest. The TIA loop's phase margin is low by design, since the damping factor of 0.26 to 0.28 is what lifts the photodiode's roll-off. At fast and -20 C the response holds between -1.5 and -2.0 dB from 0.5 to 1.0 GHz before it falls, so its first -3 dB crossing is 1.10 GHz. The SNR goal misses at typical and fast because the circuit's own noise, 0.25 to 0.27 uA, dominates the photodiode's 0.022 uA at a 3 uA mean.
+
+## Typical performance
+
+![response over the corners](response_corners.png)
+
+The receiver's response at every corner and temperature, extracted core (`make plots`, from `signoff sim signoff/basepeak.toml ac noise --corner typical,slow,fast`).
+
+![eye at typical](eye_typical.png)
+
+The eye at typical for PRBS7 at 1.25 Gb/s and 2 to 22 uA, extracted core (`make plots`, from the eye bench at typical).
+
+![noise density](noise_density.png)
+
+The input-referred noise density at a 12 uA mean, extracted core (`make plots`, from the noise bench). The rise below 3 MHz is the balancing loop's noise near its crossover, and the rise near 1 GHz is the TIA's input capacitance against RF's noise.
+
+![model bit-error ratio](model_ber.png)
+
+The model's bit-error ratio against the peak-to-peak photocurrent, with the light's levels scaled from the eye bench's (mean 0.6 of the swing), and parameters from the extracted core at each corner (`make plots`, from the model bench). A ratio of 1e-12 needs 3.9 uA (fast) to 4.0 uA (typical, slow) peak-to-peak.
+
+## Behavioural model
+
+The model (model/receiver.py) cascades the photodiode's transit-time pole (1 kOhm and 352 fF, 0.452 GHz) with the second-order shunt-feedback TIA of "A High-Speed CMOS Integrated Optical Receiver With an Under-Damped TIA" (section II-B), with the bridge capacitance Cb from the input to the output across RF. The model bench (model/bench.py) takes A0 and RF at 10 kHz with RF's input end at AC ground, fits w0 to the half's open-loop gain and Cin to pd's input admittance from half to twice the natural frequency, reads Cb from the extracted core, and takes the circuit's noise from a .noise of the receiver. The SNR is the peak-to-peak signal over the root-sum-square of the photodiode's shot noise (2q times the mean through its pole) and the circuit's noise.
+
+| Parameter | Typical | Slow, -20 C | Fast, 85 C |
+|---|---|---|---|
+| A0 | 14.10 | 14.43 | 12.30 |
+| w0 | 0.232 GHz | 0.184 GHz | 0.315 GHz |
+| RF | 2926 Ohm | 3238 Ohm | 2597 Ohm |
+| Cin | 260.8 fF | 261.0 fF | 259.4 fF |
+| Cb | 0.067 fF | 0.067 fF | 0.067 fF |
+| Damping factor | 0.258 | 0.255 | 0.277 |
+| Natural frequency | 0.854 GHz | 0.731 GHz | 0.995 GHz |
+| Model and transistor bandwidth | 0.945, 0.929 GHz | 0.842, 0.826 GHz | 1.023, 1.003 GHz |
