@@ -1,25 +1,12 @@
-import os
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from scripts import figure, run_script
 
 
 def run_post(folder, mean, offset):
     np.savetxt(folder / "balance_range.txt", np.column_stack([mean, offset, 0.5 + 0 * mean]))
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "balance_range_post.py")],
-                          capture_output=True, text=True, env=env)
-
-
-def figure(output, name):
-    for line in output.splitlines():
-        if line.startswith(name + " = "):
-            return float(line.split("=")[1])
-    raise AssertionError("%s not printed" % name)
+    return run_script("benches/balance_range_post.py", folder)
 
 
 @pytest.mark.parametrize("sign", [1, -1])

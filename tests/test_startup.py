@@ -1,13 +1,10 @@
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 import measure
-
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+from scripts import figure, run_script
 
 
 def rise(time, start, tau, final):
@@ -48,16 +45,7 @@ def write_case(folder, name, start, tau_n, tau_p, supply_ramp):
 
 
 def run_post(folder, *options):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "startup_post.py"), *options],
-                          capture_output=True, text=True, env=env)
-
-
-def figure(output, name):
-    for line in output.splitlines():
-        if line.startswith(name + " = "):
-            return float(line.split("=")[1])
-    raise AssertionError("%s not printed" % name)
+    return run_script("benches/startup_post.py", folder, *options)
 
 
 @pytest.mark.parametrize("slow_case", ["ramp", "held"])

@@ -122,7 +122,8 @@ The project needs `signoff`, the sign-off command of this workplace, which judge
 
 - `make eye` runs the whole receiver's eye bench at the typical corner and prints the eye, the bit errors and the power.
 - `make test` is what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/.
-- `make plots` remakes the two plots above, and `make layout` the core's GDS.
+- `make plots` remakes the plots above and in the datasheet, and `make layout` the core's GDS.
+- `make records` runs the sweeps too long for CI into build/records (records/records.toml): test mode over 40 mismatch samples at each corner, start-up over supply ramps from 10 ns to 1 ms, the balancing loop's range and the largest photocurrent swing. Their results are in the datasheet.
 - `make sequencer-bench` runs the sequencer's self-checking testbench and its reset test in Icarus, and prints the failed checks and the outputs left unknown after reset.
 
 Single benches run with `signoff sim signoff/basepeak.toml BENCH --corner typical`, where BENCH is one of pd, ac, noise, loop, startup, eye, offset, testmode and model, and `signoff sim signoff/core.toml core_ac --corner typical` runs the core's own bench. `signoff sim signoff/basepeak.toml sequencer` runs the sequencer's testbenches, and `signoff sim signoff/basepeak.toml flow` (or `make flow`) routes the sequencer and times it in about 2 minutes. Neither has a corner.
