@@ -115,3 +115,54 @@ The model (model/receiver.py) cascades the photodiode's transit-time pole (1 kOh
 | Damping factor | 0.258 | 0.255 | 0.277 |
 | Natural frequency | 0.854 GHz | 0.731 GHz | 0.995 GHz |
 | Model and transistor bandwidth | 0.945, 0.929 GHz | 0.842, 0.826 GHz | 1.023, 1.003 GHz |
+
+## Layout
+
+![core layout](core_layout.png)
+
+The drawn core holds both TIA halves and balance_gm in 66.9 by 61.2 um (`make layout` writes build/gds/core.gds from layout/core.py, and `make layout-png` draws the picture). The two halves' common-source and cascode fingers share one diffusion in an A B B A pattern, and their PMOS sources share one n-well in the same pattern. RL and RF of both halves lie in one bank, with a grounded guard between each RF and the RL beside it, under the two mirrored output capacitors, whose top plates are the outputs. The OTA's input pair is common-centroid, and Ch and Md's filter capacitor sit at the bottom, away from the TIA. `signoff run signoff/core.toml` finds no error in Magic's or KLayout's DRC and matches the layout to the schematic in netgen. In the extraction, the capacitance from pd and fbp to tia_p is 0.067 fF against the 2 fF allowed, pd carries 8.0 fF of wiring and tia_p 40.6 fF, of which about 11 fF is Magic's plate capacitance of the output MIM, which the kit probably counts twice.
+
+## Records
+
+These sweeps are too long for CI. They run once with `make records` (records/records.toml, the same receiver with the extracted core), and their logs go to build/records. The figures below come from that run.
+
+### Start-up over supply ramps
+
+`make record-startup` ramps the supply from 0 in 10 ns to 1 ms at each corner and takes the time from 90% supply to 90% of the settled bias current (the slower of the vbn and vbp lines). A negative time means that the bias had settled before the supply reached 90%.
+
+| Ramp | Typical | Slow | Fast |
+|---|---|---|---|
+| 10 ns | 0.34 us | 0.47 us | 0.30 us |
+| 100 ns | 0.35 us | 0.48 us | 0.30 us |
+| 1 us | 0.33 us | 0.50 us | 0.20 us |
+| 10 us | settled before (-1.0 us) | settled before (-0.1 us) | settled before (-2.0 us) |
+| 100 us | settled before (-12 us) | settled before (-4.5 us) | settled before (-17 us) |
+| 1 ms | settled before (-124 us) | settled before (-46 us) | settled before (-174 us) |
+
+Every ramp meets the 2 us limit.
+
+### Range of the balancing loop
+
+`make record-balance` sweeps the mean photocurrent from the dark to 200 uA in 1 uA steps and records the first mean at which the output offset leaves 5 mV.
+
+| Corner | Largest mean cancelled | Mc's gate there |
+|---|---|---|
+| Typical | 73.1 uA | 0.20 V |
+| Slow | 41.7 uA | 0.15 V |
+| Fast | 110.2 uA | 0.27 V |
+
+The range ends when Mc's gate has fallen to about 0.15 to 0.27 V and Mc leaves saturation.
+
+### Largest photocurrent swing
+
+`make record-swing` runs the eye bench with the light's low level at 2 uA and a swing of 20, 50, 100, 200 and 400 uA peak-to-peak, so the mean rises with the swing (2 uA plus half the swing, roughly).
+
+| Swing | Typical | Slow | Fast |
+|---|---|---|---|
+| 20 uA | 37.3 mV, 0 errors | 33.3 mV, 0 errors | 38.1 mV, 0 errors |
+| 50 uA | 92.3 mV, 0 errors | 83.5 mV, 0 errors | 94.8 mV, 0 errors |
+| 100 uA | 176.8 mV, 0 errors | 179.8 mV, 0 errors | 186.7 mV, 0 errors |
+| 200 uA | 340.8 mV, 0 errors | 246.4 mV, 10 errors | 341.7 mV, 0 errors |
+| 400 uA | 388.7 mV, 0 errors | -205.5 mV, 64 errors | 666.0 mV, 0 errors |
+
+The largest swing with an open eye and no errors is 400 uA at typical and fast, the largest tested, and 100 uA at slow. At slow and 200 uA the mean of 103 uA exceeds the loop's 41.7 uA range, so the output carries an offset and 10 bits slice wrong although the eye is still open. At typical and 400 uA the TIA compresses (the eye grows from 341 to 389 mV only).
