@@ -120,7 +120,7 @@ The model (model/receiver.py) cascades the photodiode's transit-time pole (1 kOh
 
 ![core layout](core_layout.png)
 
-The drawn core holds both TIA halves and balance_gm in 66.9 by 61.2 um (`make layout` writes build/gds/core.gds from layout/core.py, and `make layout-png` draws the picture). The two halves' common-source and cascode fingers share one diffusion in an A B B A pattern, and their PMOS sources share one n-well in the same pattern. RL and RF of both halves lie in one bank, with a grounded guard between each RF and the RL beside it, under the two mirrored output capacitors, whose top plates are the outputs. The OTA's input pair is common-centroid, and Ch and Md's filter capacitor sit at the bottom, away from the TIA. `signoff run signoff/core.toml` finds no error in Magic's or KLayout's DRC and matches the layout to the schematic in netgen. In the extraction, the capacitance from pd and fbp to tia_p is 0.067 fF against the 2 fF allowed, pd carries 8.0 fF of wiring and tia_p 40.6 fF, of which about 11 fF is Magic's plate capacitance of the output MIM, which the kit probably counts twice.
+The drawn core holds both TIA halves and balance_gm in 66.9 by 61.2 um (`make layout` writes build/gds/core.gds from layout/core.py, and `make layout-png` draws the picture). The two halves' common-source and cascode fingers share one diffusion in an A B B A pattern, and their PMOS sources share one n-well in the same pattern. RL and RF of both halves lie in one bank, with a grounded guard between each RF and the RL beside it, under the two mirrored output capacitors, whose top plates are the outputs. The OTA's input pair is common-centroid, and Ch and Md's filter capacitor sit at the bottom, away from the TIA. `signoff run signoff/core.toml` finds no error in Magic's or KLayout's DRC and matches the layout to the schematic in netgen. In the extraction (`signoff extract signoff/core.toml core`), the capacitance from pd and fbp to tia_p is 0.067 fF against the 2 fF allowed, pd carries 8.0 fF of wiring and tia_p 40.6 fF, of which about 11 fF is Magic's plate capacitance of the output MIM, which the kit probably counts twice.
 
 ## Records
 
