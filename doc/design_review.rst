@@ -39,7 +39,7 @@ Review of the plan
      - Switching the injector branches at their gates shares the mirror line with 0.94 pF of off gates, so the 2x branch carries almost nothing at the strobe.
      - serious
      - Branch gates stay on the mirror line, and code steers each branch's current into pd or vdd.
-     - testmode row at every corner; the testmode bench prints the settling at each strobe. The mismatch run of the testmode bench as a make target is not built yet.
+     - testmode row at every corner; the testmode bench prints the settling at each strobe. `make record-testmode` runs it over 40 mismatch samples at each corner (2.71% at the highest, slow; doc/datasheet.md).
    * - 6
      - The photodiode model's transit-time resistor adds 93 nA of noise, as much again from the dummy, and varies with temperature.
      - moderate
@@ -107,7 +107,7 @@ The first transistor design moved the TIA to an nfet_01v8_lvt input device with 
      - The follower sinks at the edge of saturation made the transimpedance rise with the code, so the DC slope exceeded the mid-band value by 1.4 to 3.8% at slow, against 1% in the test-mode budget.
      - minor
      - The buffer biases its sinks from its own low-overdrive reference. The testmode bench prints the transimpedance of each code step.
-     - testmode row at every corner (1.45% at slow). The mismatch run of the testmode bench is not built yet.
+     - testmode row at every corner (1.50% at slow); `make record-testmode` over 40 mismatch samples at each corner (2.71% at the highest).
 
 Review of the first cut
 -----------------------

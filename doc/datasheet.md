@@ -126,6 +126,18 @@ The drawn core holds both TIA halves and balance_gm in 66.9 by 61.2 um (`make la
 
 These sweeps are too long for CI. They run once with `make records` (records/records.toml, the same receiver with the extracted core), and their logs go to build/records. The figures below come from that run.
 
+### Test mode over mismatch
+
+`make record-testmode` runs the testmode bench over 40 mismatch samples at each corner (fixed seeds), with the sequencer in Icarus and the dark photodiode.
+
+| Corner | Transimpedance error, lowest to highest | Sigma | Limit |
+|---|---|---|---|
+| Typical | 0.19 to 2.07 % | 0.46 % | at most 5 % |
+| Slow | 0.41 to 2.71 % | 0.53 % | at most 5 % |
+| Fast | 0.03 to 1.49 % (mean 0.69 %) | 0.39 % | at most 5 % |
+
+Every sample meets the 5% limit. The settling at each strobe stays below 0.1% of a code step.
+
 ### Start-up over supply ramps
 
 `make record-startup` ramps the supply from 0 in 10 ns to 1 ms at each corner and takes the time from 90% supply to 90% of the settled bias current (the slower of the vbn and vbp lines). A negative time means that the bias had settled before the supply reached 90%.
