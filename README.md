@@ -50,7 +50,7 @@ At fast and -20 C, the highest bandwidth of the window, the response holds betwe
 
 The output offset at slow has a sigma of 1.41 mV over the 40 samples (mean 0.21 mV), so three sigma is 4.2 mV. The standing current Is of Md is 5.66 uA on average at slow (one of the 40 samples reads 4.43 uA), and Mc still carries at least 3.71 uA in the dark in every sample.
 
-CI (`.ci/run` on a fresh clone, pytest and both configurations) took 3 min 12 s of wall time on 8 cores.
+CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the four planted faults) took 4 min 41 s of wall time on 8 cores.
 
 ![eye at typical](doc/eye_typical.png) ![response over the corners](doc/response_corners.png)
 
