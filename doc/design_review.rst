@@ -127,12 +127,12 @@ The first transistor cut, which met every row on the schematic, was read as a de
      - Extraction would take the bandwidth at slow and 85 C below 0.65 GHz. The response lost 5.2 MHz for each fF from pd to tia_p there, and the TIA current, set by (vdd - VGS) / RL, ran from 352 uA at slow to 683 uA at fast.
      - serious
      - Each half takes part of its current from a PMOS source on vbp beside a 4.6 kOhm RL, and the TIA was re-centred. RF is shielded from the pd and tia_p wiring by grounded guards in the drawn core.
-     - bandwidth, transimpedance and peaking rows on the extracted core at every corner and temperature (0.766 GHz at slow and 85 C, 1.105 GHz at fast and -20 C). The extraction's bridge from pd and fbp to tia_p is 0.07 fF, which the model bench prints as bridge_ff.
+     - bandwidth, transimpedance and peaking rows on the extracted core at every corner and temperature (0.766 GHz at slow and 85 C, 1.104 GHz at fast and -20 C). The extraction's bridge from pd and fbp to tia_p is 0.07 fF, which the model bench prints as bridge_ff.
    * - 15
      - The loop bench built the receiver from tia_half and balance_gm, so neither phase margin would see the extracted core.
      - moderate
      - core brings each RF's input end out as fbp and fbn, basepeak ties them to pd and pdd, and the loop bench instantiates core and opens the TIA loop between pd and fbp outside it.
-     - balance_pm and tia_pm rows on the extracted core (75 deg and 31 deg at their lowest).
+     - balance_pm and tia_pm rows on the extracted core (75 deg and 27 deg at their lowest).
    * - 16
      - Mc, Md and Md's replica chain added about 130 nA rms at fast and 85 C, against 42 nA in the budget.
      - moderate
@@ -142,7 +142,7 @@ The first transistor cut, which met every row on the schematic, was read as a de
      - At slow and -20 C Md gave 3.3 uA instead of 5 uA, set by DIBL, and about 1.5% of parts would drive Mc to cut-off in the dark.
      - minor
      - Md and its replica are L 0.5 um with 22 kOhm in their sources, and the replica sink is 0.73 of a vbn unit, so Is is 5.6 uA at slow and -20 C.
-     - offset bench, which prints mc_dark_ua and md_dark_ua in each sample (at slow, Mc at least 3.58 uA, Md 5.65 uA on average with one of 40 samples at 4.36 uA); offset row.
+     - offset bench, which prints mc_dark_ua and md_dark_ua in each sample (at slow, Mc at least 3.71 uA, Md 5.66 uA on average with one of 40 samples at 4.43 uA); offset row.
    * - 18
      - The ac bench took the bandwidth at the last falling -3 dB crossing, which overstates a response that dips below -3 dB and recovers.
      - moderate
@@ -157,7 +157,7 @@ The first transistor cut, which met every row on the schematic, was read as a de
      - The eye and function rows ran only at each corner's own temperature, so slow at 85 C and fast at -20 C never ran.
      - minor
      - The project's rows eye_temperature_ends and function_temperature_ends hold both at -20 and 85 C at every corner.
-     - those rows (33.4 mV at slow and -20 C at the lowest, no errors).
+     - those rows (33.3 mV at slow and -20 C at the lowest, no errors).
    * - 21
      - The offset's sigma was 1.65 mV at slow and one of 40 samples sat at 5.02 mV.
      - minor

@@ -46,7 +46,7 @@ The drawn core (both TIA halves and balance_gm) is simulated from its extracted 
 | Sequencer setup and hold slack, 5% derate | 12.05 ns, 0.16 ns | at least 0 | slow and fast cells |
 | Sequencer routing violations | 0 | 0 | |
 
-At fast and -20 C, the highest bandwidth of the window, the response holds between -1.5 and -2.0 dB from 0.5 to 1.0 GHz before it falls, so its first -3 dB crossing is 1.105 GHz. The bandwidth at slow and 85 C, the low edge, keeps 18% above the limit on the extraction. The extracted capacitance from pd and fbp to tia_p is 0.07 fF, against the 2 fF allowed. At typical and fast the peaking figure is the balancing loop's bump near 1 MHz (1.5 to 1.6 dB), and the high-frequency response rises at most 0.7 dB. At slow the TIA's own peak near 0.6 GHz is the larger, 1.77 to 1.86 dB, since the half's open-loop gain is highest there and its damping lowest.
+At fast and -20 C, the highest bandwidth of the window, the response holds between -1.5 and -2.0 dB from 0.5 to 1.0 GHz before it falls, so its first -3 dB crossing is 1.104 GHz. The bandwidth at slow and 85 C, the low edge, keeps 18% above the limit on the extraction. The extracted capacitance from pd and fbp to tia_p is 0.07 fF, against the 2 fF allowed. At typical and fast the peaking figure is the balancing loop's bump near 1 MHz (1.5 to 1.6 dB), and the high-frequency response rises at most 0.7 dB. At slow the TIA's own peak near 0.6 GHz is the larger, 1.78 to 1.87 dB, since the half's open-loop gain is highest there and its damping lowest.
 
 The output offset at slow has a sigma of 1.41 mV over the 40 samples (mean 0.21 mV), so three sigma is 4.2 mV. The standing current Is of Md is 5.66 uA on average at slow (one of the 40 samples reads 4.43 uA), and Mc still carries at least 3.71 uA in the dark in every sample.
 

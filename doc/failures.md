@@ -150,7 +150,7 @@ What failed: the model's bandwidth lay within 1.2% of the receiver's at every co
 
 Cause: vcas comes from a diode-connected W 1.36 um device over a 21.5 kOhm foot with no bypass, so its source impedance is some 25 kOhm. The cascodes' gate-drain capacitance ties it to tia_p, and it follows tia_p at about 0.2 V/V from 0.1 to 1 GHz. vcas moves both cascodes alike, so the current that it induces lowers the gain at tia_p but mostly cancels in the difference of the outputs. tia_n carries about a quarter of tia_p's swing near 1 GHz (fast, 85 C).
 
-Fix: the bias cell puts about 2 pF of nfet_01v8 gate (W 16 um, L 16 um) on vcas, so the halves no longer couple through it and the dummy half stays quiet. In scratch runs a 2 pF capacitor brought the half to 1.110 GHz against the receiver's 1.104 GHz at fast and -20 C. The differential response barely moved (0.7658 against 0.7662 GHz at slow and 85 C in the ac bench), and the start-up time at slow read 0.50 us against 0.53 us before.
+Fix: the bias cell puts about 2 pF of nfet_01v8 gate (W 16 um, L 16 um) on vcas, so the halves no longer couple through it and the dummy half stays quiet. In scratch runs a 2 pF capacitor brought the half to 1.110 GHz against the receiver's 1.104 GHz at fast and -20 C. The differential response barely moved (0.7658 against 0.7662 GHz at slow and 85 C in the ac bench), and the start-up time at slow read 0.50 us against 0.53 us before. The TIA loop's phase margin, which is recorded only, fell from 31 to 39 deg to 27 to 33 deg (loop bench, `signoff run signoff/basepeak.toml`), since the vcas line had damped the cascodes a little.
 
 ## Model SNR just short of its goal
 
@@ -159,3 +159,11 @@ What failed: the model bench reads an SNR of 19.99 at typical and 18.52 at fast 
 Cause: the circuit's own input noise, 0.25 uA at typical and 0.27 uA at fast from 1 MHz to 1 GHz, dominates the photodiode's 0.022 uA at a 3 uA mean. RF of both halves and the common-source devices make most of it, and the peaked response carries their noise up to 1 GHz.
 
 Fix: none taken. A larger RF or a lower natural frequency would cut the noise but would narrow the damping window that the bandwidth rows depend on. The model's bit-error ratio at 5 uA is still below 1e-18 at every corner.
+
+## Record sweeps that stalled or gave no value
+
+What failed: the start-up record at a 1 ms ramp ran for over ten minutes without ending, and the balancing-range record at fast voided its run with a failed measure.
+
+Cause: the ramp deck gave .tran a 1 ns step at every ramp, and ngspice caps its internal step at that, so the 1 ms ramp took over a million steps. At fast the offset never left 5 mV within the first 100 uA sweep, so the .meas found no crossing and the lines after it used a missing value.
+
+Fix: the ramp deck's step scales with the ramp (a two-thousandth of it, 0.2 ns at least), and the balancing range is read by benches/balance_range_post.py over a sweep to 200 uA. A sweep that never leaves 5 mV prints its end as a bound, and tests/test_balance_range.py holds both cases.
