@@ -167,3 +167,11 @@ What failed: the start-up record at a 1 ms ramp ran for over ten minutes without
 Cause: the ramp deck gave .tran a 1 ns step at every ramp, and ngspice caps its internal step at that, so the 1 ms ramp took over a million steps. At fast the offset never left 5 mV within the first 100 uA sweep, so the .meas found no crossing and the lines after it used a missing value.
 
 Fix: the ramp deck's step scales with the ramp (a two-thousandth of it, 0.2 ns at least), and the balancing range is read by benches/balance_range_post.py over a sweep to 200 uA. A sweep that never leaves 5 mV prints its end as a bound, and tests/test_balance_range.py holds both cases.
+
+## Test-mode slope high at slow, low rc and 85 C
+
+What failed: the crossed-corner record (`make record-crossed`) read a test-mode error of 3.16% at ss, 1.62 V, low resistance and capacitance and 85 C, and 4.36% in the worst of 40 mismatch samples there, against 1.50% at the slow corner in CI. Every row still held.
+
+Cause: the injector drew 4.99, 9.98 and 14.96 uA and tia_p moved 11.7 mV for each code, so the TIA and the injector were linear. The follower gain rose from 0.78 to 0.81 over the codes. The outputs rested at 0.116 V, within four thermal voltages of the 0.2 mA sinks' saturation edge in weak inversion, so the sinks' conductance fell as each code lifted outp.
+
+Fix: the sinks carry 0.15 mA (W 120 um), which lifts the outputs by about 13 mV. At that crossing, trial runs read 2.34% with 0.15 mA sinks, 1.78% with 0.1 mA sinks and 1.40% with followers of twice the width. The two larger changes cost 9 and 28 MHz of the lowest bandwidth (ff, 1.62 V, high rc, 85 C), and the wider followers raised the peaking at slow and 85 C from 1.87 to 2.36 dB. The 0.15 mA sinks cost 2.5 MHz there.
