@@ -5,7 +5,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sequencer sequencer-bench layout layout-png eye plots flow test pytest signoff clean \
-	records record-testmode record-startup record-balance record-swing
+	records record-testmode record-startup record-balance record-swing record-crossed
 
 all: sequencer layout
 
@@ -59,7 +59,7 @@ test: pytest signoff
 CORNERS := typical slow fast
 RECORD = signoff sim records/records.toml
 
-records: record-testmode record-startup record-balance record-swing
+records: record-testmode record-startup record-balance record-swing record-crossed
 
 record-testmode: all
 	@mkdir -p build/records
@@ -84,6 +84,20 @@ record-swing: all benches/eye_pattern.sp
 	for corner in $(CORNERS); do \
 		$(RECORD) eye_amplitude --corner $$corner --at ipp=20u,50u,100u,200u,400u || exit $$?; \
 	done 2>&1 | tee build/records/swing.log
+
+# crossed corners: the small-signal and eye benches sweep temperature themselves
+CROSSED := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' records/crossed.toml | grep -v '^crossed$$' | paste -sd, -)
+CROSSED_OFFSET := ss_1v62_rc_high:85 ss_1v62_rc_low:-20 ss_1v62_rc_low:85 sf_1v62_rc_high:-20 fs_1v62_rc_high:-20
+CROSS = signoff sim records/crossed.toml
+
+record-crossed: all
+	@mkdir -p build/records
+	{ $(CROSS) ac noise loop eye --corner $(CROSSED) --out build/signoff/crossed_small; \
+	  $(CROSS) pd startup testmode --corner $(CROSSED) --at temp=-20,27,85 --out build/signoff/crossed_temp; \
+	  $(CROSS) testmode --corner ss_1v62_rc_low --at temp=85 --samples 40 --out build/signoff/crossed_testmode; \
+	  for case in $(CROSSED_OFFSET); do \
+	    $(CROSS) offset --corner $${case%:*} --at temp=$${case#*:} --samples 40 --out build/signoff/crossed_offset; \
+	  done; } 2>&1 | tee build/records/crossed.log
 
 clean:
 	rm -rf build
