@@ -86,13 +86,14 @@ record-swing: all benches/eye_pattern.sp
 	done 2>&1 | tee build/records/swing.log
 
 # crossed corners: the small-signal and eye benches sweep temperature themselves
-CROSSED := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' records/crossed.toml | grep -v '^crossed$$' | paste -sd, -)
+CROSSED := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' records/crossed_corners.toml | paste -sd, -)
 CROSSED_OFFSET := ss_1v62_rc_high:85 ss_1v62_rc_low:-20 ss_1v62_rc_low:85 sf_1v62_rc_high:-20 fs_1v62_rc_high:-20
 CROSS = signoff sim records/crossed.toml
 
 record-crossed: all
 	@mkdir -p build/records
 	{ $(CROSS) ac noise loop eye --corner $(CROSSED) --out build/signoff/crossed_small; \
+	  signoff sim records/crossed_core.toml core_ac --corner $(CROSSED) --out build/signoff/crossed_core; \
 	  $(CROSS) pd startup testmode --corner $(CROSSED) --at temp=-20,27,85 --out build/signoff/crossed_temp; \
 	  $(CROSS) testmode --corner ss_1v62_rc_low --at temp=85 --samples 40 --out build/signoff/crossed_testmode; \
 	  for case in $(CROSSED_OFFSET); do \
