@@ -39,7 +39,7 @@ Review of the plan
      - Switching the injector branches at their gates shares the mirror line with 0.94 pF of off gates, so the 2x branch carries almost nothing at the strobe.
      - serious
      - Branch gates stay on the mirror line, and code steers each branch's current into pd or vdd.
-     - testmode row at every corner; the testmode bench prints the settling at each strobe. `make record-testmode` runs it over 40 mismatch samples at each corner (2.71% at the highest, slow; doc/datasheet.md).
+     - testmode row at every corner; the testmode bench prints the settling at each strobe. `make record-testmode` runs it over 40 mismatch samples at each corner (2.38% at the highest, slow; doc/datasheet.md).
    * - 6
      - The photodiode model's transit-time resistor adds 93 nA of noise, as much again from the dummy, and varies with temperature.
      - moderate
@@ -107,7 +107,7 @@ The first transistor design moved the TIA to an nfet_01v8_lvt input device with 
      - The follower sinks at the edge of saturation made the transimpedance rise with the code, so the DC slope exceeded the mid-band value by 1.4 to 3.8% at slow, against 1% in the test-mode budget.
      - minor
      - The buffer biases its sinks from its own low-overdrive reference. The testmode bench prints the transimpedance of each code step.
-     - testmode row at every corner (1.50% at slow); `make record-testmode` over 40 mismatch samples at each corner (2.71% at the highest).
+     - testmode row at every corner (1.27% at slow) and testmode_temperature_ends (1.81% at slow and 85 C); `make record-testmode` over 40 mismatch samples at each corner (2.38% at the highest); `make record-crossed`, where ss at 1.62 V, low rc and 85 C read 3.16% until the sinks were cut to 0.15 mA, and now reads 2.34%.
 
 Review of the first cut
 -----------------------
@@ -127,7 +127,7 @@ The first transistor cut, which met every row on the schematic, was read as a de
      - Extraction would take the bandwidth at slow and 85 C below 0.65 GHz. The response lost 5.2 MHz for each fF from pd to tia_p there, and the TIA current, set by (vdd - VGS) / RL, ran from 352 uA at slow to 683 uA at fast.
      - serious
      - Each half takes part of its current from a PMOS source on vbp beside a 4.6 kOhm RL, and the TIA was re-centred. RF is shielded from the pd and tia_p wiring by grounded guards in the drawn core.
-     - bandwidth, transimpedance and peaking rows on the extracted core at every corner and temperature (0.766 GHz at slow and 85 C, 1.104 GHz at fast and -20 C). The extraction's bridge from pd and fbp to tia_p is 0.07 fF, which the model bench prints as bridge_ff.
+     - bandwidth, transimpedance and peaking rows on the extracted core at every corner and temperature (0.764 GHz at slow and 85 C, 1.100 GHz at fast and -20 C), and `make record-crossed` at ss, ff, sf and fs with both supply ends and both rc corners (0.747 GHz at the lowest, ff, 1.62 V, high rc, 85 C). The extraction's bridge from pd and fbp to tia_p is 0.07 fF, which the model bench prints as bridge_ff.
    * - 15
      - The loop bench built the receiver from tia_half and balance_gm, so neither phase margin would see the extracted core.
      - moderate
@@ -156,8 +156,8 @@ The first transistor cut, which met every row on the schematic, was read as a de
    * - 20
      - The eye and function rows ran only at each corner's own temperature, so slow at 85 C and fast at -20 C never ran.
      - minor
-     - The project's rows eye_temperature_ends and function_temperature_ends hold both at -20 and 85 C at every corner.
-     - those rows (33.3 mV at slow and -20 C at the lowest, no errors).
+     - The project's rows eye_temperature_ends and function_temperature_ends hold both at -20 and 85 C at every corner, and testmode_temperature_ends holds the test mode there.
+     - those rows (33.6 mV at slow and -20 C at the lowest, no errors, test mode 1.81% at slow and 85 C).
    * - 21
      - The offset's sigma was 1.65 mV at slow and one of 40 samples sat at 5.02 mV.
      - minor

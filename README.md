@@ -26,29 +26,31 @@ The drawn core (both TIA halves and balance_gm) is simulated from its extracted 
 
 | Figure | Typical | Limit | Worst over corners |
 |---|---|---|---|
-| Vertical eye, PRBS7 at 1.25 Gb/s, 2 to 22 uA | 37.3 mV | at least 10 mV | 33.3 mV (slow, -20 C) |
+| Vertical eye, PRBS7 at 1.25 Gb/s, 2 to 22 uA | 37.4 mV | at least 10 mV | 33.6 mV (slow, -20 C) |
 | Bit errors, every corner and both temperature ends | 0 | 0 | 0 |
-| Total power | 3.01 mW | at most 10 mW | typical only |
+| Total power | 2.85 mW | at most 10 mW | typical only |
 | Mid-band transimpedance (50 MHz) | 67.0 dBOhm | at least 60 dBOhm | 65.6 dBOhm (fast, -20 C) |
-| Bandwidth, photodiode attached | 0.929 GHz | at least 0.65 GHz | 0.766 GHz (slow, 85 C) |
-| Peaking above mid-band | 1.54 dB | at most 3 dB | 1.87 dB (slow, 85 C) |
-| Low cutoff of the balancing loop | 0.29 MHz | at most 2 MHz | 0.37 MHz (fast, -20 C) |
-| Input-referred noise, 1 MHz to 1 GHz | 0.257 uA | at most 0.4 uA | 0.276 uA (fast, 85 C) |
+| Bandwidth, photodiode attached | 0.926 GHz | at least 0.65 GHz | 0.764 GHz (slow, 85 C) |
+| Peaking above mid-band | 1.55 dB | at most 3 dB | 1.82 dB (slow, 85 C) |
+| Low cutoff of the balancing loop | 0.30 MHz | at most 2 MHz | 0.37 MHz (fast, 85 C) |
+| Input-referred noise, 1 MHz to 1 GHz | 0.258 uA | at most 0.4 uA | 0.277 uA (fast, 85 C) |
 | Balancing loop phase margin | 76 deg | at least 60 deg | 75 deg (fast, 85 C) |
 | TIA loop phase margin | 29 deg | recorded | 27 deg (slow, -20 C) |
 | Bias start-up time | 0.33 us | at most 2 us | 0.50 us (slow) |
-| Test-mode transimpedance error | 1.1 % | at most 5 % | 1.5 % (slow) |
+| Test-mode transimpedance error, corners and both temperature ends | 1.0 % | at most 5 % | 1.8 % (slow, 85 C) |
 | Output offset within 5 mV, 40 mismatch samples | | at least 0.95 | 1.0 (slow) |
 | Photodiode model alone into 50 Ohm | 0.451 GHz | 0.44 to 0.46 GHz | |
-| Model bandwidth against the transistors | 1.64 % | at most 10 % | 2.06 % (fast) |
-| Model SNR at 5 uA peak-to-peak (stretch) | 19.99 | at least 20 | 18.52 (fast), missed |
+| Model bandwidth against the transistors | 1.95 % | at most 10 % | 2.35 % (fast) |
+| Model SNR at 5 uA peak-to-peak (stretch) | 19.96 | at least 20 | 18.43 (fast), missed |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0 | |
 | Sequencer setup and hold slack, 5% derate | 12.05 ns, 0.16 ns | at least 0 | slow and fast cells |
 | Sequencer routing violations | 0 | 0 | |
 
-At fast and -20 C, the highest bandwidth of the window, the response holds between -1.5 and -2.0 dB from 0.5 to 1.0 GHz before it falls, so its first -3 dB crossing is 1.104 GHz. The bandwidth at slow and 85 C, the low edge, keeps 18% above the limit on the extraction. The extracted capacitance from pd and fbp to tia_p is 0.07 fF, against the 2 fF allowed. At typical and fast the peaking figure is the balancing loop's bump near 1 MHz (1.5 to 1.6 dB), and the high-frequency response rises at most 0.7 dB. At slow the TIA's own peak near 0.6 GHz is the larger, 1.78 to 1.87 dB, since the half's open-loop gain is highest there and its damping lowest.
+At fast and -20 C, the highest bandwidth of the window, the response holds between -1.5 and -2.0 dB from 0.5 to 1.0 GHz before it falls, so its first -3 dB crossing is 1.100 GHz. The bandwidth at slow and 85 C, the low edge, keeps 17.5% above the limit on the extraction. The extracted capacitance from pd and fbp to tia_p is 0.07 fF, against the 2 fF allowed. At typical and fast the peaking figure is the balancing loop's bump near 1 MHz (1.5 to 1.7 dB), and the high-frequency response rises at most 0.6 dB. At slow the TIA's own peak near 0.6 GHz is the larger, 1.72 to 1.82 dB, since the half's open-loop gain is highest there and its damping lowest.
 
-The output offset at slow has a sigma of 1.41 mV over the 40 samples (mean 0.21 mV), so three sigma is 4.2 mV. The standing current Is of Md is 5.66 uA on average at slow (one of the 40 samples reads 4.43 uA), and Mc still carries at least 3.71 uA in the dark in every sample.
+The output offset at slow has a sigma of 1.41 mV over the 40 samples (mean 0.21 mV), so three sigma is 4.2 mV. The standing current Is of Md is 5.66 uA on average at slow (one of the 40 samples reads 4.43 uA), and Mc still carries at least 3.68 uA in the dark in every sample.
+
+Beyond these corners, `make record-crossed` runs the benches at every crossing of ss, ff, sf and fs with both supply ends, both resistance and capacitance corners and -20, 27 and 85 C. Every row holds at all 48 points. The lowest bandwidth there is 0.747 GHz (ff, 1.62 V, high rc, 85 C) and the highest test-mode error 2.34% (ss, 1.62 V, low rc, 85 C). The datasheet lists the rest.
 
 CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the four planted faults) took 4 min 41 s of wall time on 8 cores.
 
@@ -80,21 +82,21 @@ The figures come from `signoff sim signoff/basepeak.toml model --corner CORNER`,
 
 | Figure | Typical | Slow, -20 C | Fast, 85 C | Limit |
 |---|---|---|---|---|
-| Model bandwidth against the transistors | 1.64 % | 1.89 % | 2.06 % | at most 10 % |
-| Model and transistor bandwidth | 0.945, 0.929 GHz | 0.842, 0.826 GHz | 1.023, 1.003 GHz | |
-| Largest difference up to the transistors' crossing | -0.37 dB | -0.60 dB | 0.35 dB | |
+| Model bandwidth against the transistors | 1.95 % | 2.25 % | 2.35 % | at most 10 % |
+| Model and transistor bandwidth | 0.945, 0.926 GHz | 0.842, 0.824 GHz | 1.023, 1.000 GHz | |
+| Largest difference up to the transistors' crossing | 0.41 dB | 0.56 dB | 0.33 dB | |
 | A0 | 14.10 | 14.43 | 12.30 | |
 | w0 | 0.232 GHz | 0.184 GHz | 0.315 GHz | |
 | RF | 2926 Ohm | 3238 Ohm | 2597 Ohm | |
 | Cin | 260.8 fF | 261.0 fF | 259.4 fF | |
 | Cb | 0.067 fF | 0.067 fF | 0.067 fF | |
 | Damping factor, natural frequency | 0.258, 0.854 GHz | 0.255, 0.731 GHz | 0.277, 0.995 GHz | |
-| Circuit noise, photodiode noise | 0.249, 0.022 uA | 0.211, 0.022 uA | 0.269, 0.022 uA | |
-| SNR at 5 uA peak-to-peak | 19.99 | 23.58 | 18.52 | at least 20 (stretch) |
-| Eye at 5 uA peak-to-peak, input-referred | 4.41 uA | 3.74 uA | 4.90 uA | |
-| Bit-error ratio at 5 uA peak-to-peak | 6e-19 | 6e-19 | 5e-20 | |
+| Circuit noise, photodiode noise | 0.250, 0.022 uA | 0.211, 0.022 uA | 0.270, 0.022 uA | |
+| SNR at 5 uA peak-to-peak | 19.96 | 23.57 | 18.43 | at least 20 (stretch) |
+| Eye at 5 uA peak-to-peak, input-referred | 4.41 uA | 3.73 uA | 4.90 uA | |
+| Bit-error ratio at 5 uA peak-to-peak | 7e-19 | 7e-19 | 8e-20 | |
 
-The SNR goal is missed at typical (19.99) and fast (18.52). The circuit's own noise dominates there, and alone it would give 20.06 and 18.58. At the two ends of the bandwidth window the model reads 1.131 GHz against the transistors' 1.104 GHz (fast, -20 C) and 0.784 against 0.766 GHz (slow, 85 C), with `--at temp=-20` and `--at temp=85`. The model follows the differential output, which the rows judge.
+The SNR goal is missed at typical (19.96) and fast (18.43). The circuit's own noise dominates there, and alone it would give 20.04 and 18.49. At the two ends of the bandwidth window the model reads 1.131 GHz against the transistors' 1.100 GHz (fast, -20 C) and 0.784 against 0.764 GHz (slow, 85 C), with `--at temp=-20` and `--at temp=85`. The model follows the differential output, which the rows judge.
 
 ## Layout
 
@@ -109,7 +111,7 @@ The core is 66.9 by 61.2 um. The two halves' common-source and cascode fingers s
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 | pd | analog in | photodiode cathode, signal TIA input |
 | pdd | analog in | dummy photodiode cathode, dummy TIA input |
-| outp, outn | analog out | differential output to the sampler, outp rises with light; the common mode rests at 0.11 V (slow, -20 C) to 0.19 V (fast, 85 C), so the sampler's input pair must be PMOS |
+| outp, outn | analog out | differential output to the sampler, outp rises with light; the common mode rests at 0.12 V (slow, -20 C) to 0.20 V (fast, 85 C), so the sampler's input pair must be PMOS |
 | iref | analog in | 5 uA test reference, sourced by the tester into the pin; must be applied at least 5 us before TEST rises |
 | freeze | logic in | 1 holds the balancing loop |
 | code0, code1 | logic in | injector code, unit 5 uA drawn from pd |
@@ -123,7 +125,8 @@ The project needs `signoff`, the sign-off command of this workplace, which judge
 - `make eye` runs the whole receiver's eye bench at the typical corner and prints the eye, the bit errors and the power.
 - `make test` is what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/.
 - `make plots` remakes the plots above and in the datasheet, and `make layout` the core's GDS.
-- `make records` runs the sweeps too long for CI into build/records (records/records.toml): test mode over 40 mismatch samples at each corner, start-up over supply ramps from 10 ns to 1 ms, the balancing loop's range and the largest photocurrent swing. Their results are in the datasheet.
+- `make records` runs the sweeps too long for CI into build/records (records/records.toml): test mode over 40 mismatch samples at each corner, start-up over supply ramps from 10 ns to 1 ms, the balancing loop's range, the largest photocurrent swing and the crossed corners. Their results are in the datasheet.
+- `make record-crossed` runs the benches at the crossings that the supply and temperature ranges allow (records/crossed.toml): ss, ff, sf and fs, each at 1.62 and 1.98 V with high and low resistance and capacitance, at -20, 27 and 85 C, and the offset and test mode over mismatch where they are tightest.
 - `make sequencer-bench` runs the sequencer's self-checking testbench and its reset test in Icarus, and prints the failed checks and the outputs left unknown after reset.
 
 Single benches run with `signoff sim signoff/basepeak.toml BENCH --corner typical`, where BENCH is one of pd, ac, noise, loop, startup, eye, offset, testmode and model, and `signoff sim signoff/core.toml core_ac --corner typical` runs the core's own bench. `signoff sim signoff/basepeak.toml sequencer` runs the sequencer's testbenches, and `signoff sim signoff/basepeak.toml flow` (or `make flow`) routes the sequencer and times it in about 2 minutes. Neither has a corner.

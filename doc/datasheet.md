@@ -29,7 +29,7 @@ Each TIA half is a cascoded common-source stage on an nfet_01v8_lvt device (W 68
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 | pd | analog in | photodiode cathode, signal TIA input; light draws current out of pd |
 | pdd | analog in | dummy photodiode cathode, dummy TIA input |
-| outp, outn | analog out | differential output to the sampler, outp rises with light. The common mode rests at 0.11 V (slow, -20 C) to 0.19 V (fast, 85 C), so the sampler's input pair must be PMOS. Each output is specified into 50 fF. |
+| outp, outn | analog out | differential output to the sampler, outp rises with light. The common mode rests at 0.12 V (slow, -20 C) to 0.20 V (fast, 85 C), and at 0.115 to 0.206 V over the crossed corners, so the sampler's input pair must be PMOS. Each output is specified into 50 fF. |
 | iref | analog in | 5 uA test reference current, sourced by the tester into the pin. It must be applied at least 5 us before TEST rises, so that the pin and the mirror have settled. |
 | freeze | logic in | 1 holds the balancing loop (Ch keeps Mc's gate) |
 | code0, code1 | logic in | injector code, 5 uA a unit drawn from pd |
@@ -55,26 +55,26 @@ The conditions are those of the benches unless a row says otherwise: the photodi
 
 | Parameter | Conditions | Typical | Worst over corners | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| Bandwidth, photodiode attached | first -3 dB crossing above 50 MHz, three temperatures | 0.929 GHz | 0.766 GHz (slow, 85 C) | at least 0.65 GHz | extracted | ac |
+| Bandwidth, photodiode attached | first -3 dB crossing above 50 MHz, three temperatures | 0.926 GHz | 0.764 GHz (slow, 85 C) | at least 0.65 GHz | extracted | ac |
 | Mid-band transimpedance | 50 MHz, photocurrent to outp - outn, three temperatures | 67.0 dBOhm | 65.6 dBOhm (fast, -20 C) | at least 60 dBOhm | extracted | ac |
-| Peaking above mid-band | whole response, three temperatures | 1.54 dB | 1.87 dB (slow, 85 C) | at most 3 dB | extracted | ac |
-| Low cutoff | balancing loop, three temperatures | 0.29 MHz | 0.37 MHz (fast, -20 C) | at most 2 MHz | extracted | ac |
-| Input-referred noise | 1 MHz to 1 GHz, .noise, three temperatures | 0.257 uA | 0.276 uA (fast, 85 C) | at most 0.4 uA | extracted | noise |
-| Vertical eye | PRBS7 at 1.25 Gb/s, 2 to 22 uA, -20 and 85 C as well | 37.3 mV | 33.3 mV (slow, -20 C) | at least 10 mV | extracted | eye |
+| Peaking above mid-band | whole response, three temperatures | 1.55 dB | 1.82 dB (slow, 85 C) | at most 3 dB | extracted | ac |
+| Low cutoff | balancing loop, three temperatures | 0.30 MHz | 0.37 MHz (fast, 85 C) | at most 2 MHz | extracted | ac |
+| Input-referred noise | 1 MHz to 1 GHz, .noise, three temperatures | 0.258 uA | 0.277 uA (fast, 85 C) | at most 0.4 uA | extracted | noise |
+| Vertical eye | PRBS7 at 1.25 Gb/s, 2 to 22 uA, -20 and 85 C as well | 37.4 mV | 33.6 mV (slow, -20 C) | at least 10 mV | extracted | eye |
 | Bit errors | as the eye | 0 | 0 | 0 | extracted | eye |
-| Total power | during the eye run | 3.01 mW | | at most 10 mW | extracted | eye |
-| Output common mode | (outp + outn) / 2, three temperatures | 0.138 V | 0.107 to 0.189 V | | extracted | ac |
+| Total power | during the eye run | 2.85 mW | | at most 10 mW | extracted | eye |
+| Output common mode | (outp + outn) / 2, three temperatures | 0.149 V | 0.117 to 0.202 V | | extracted | ac |
 | Balancing loop phase margin | loop broken at the low-pass inputs, three temperatures | 76 deg | 75 deg (fast, 85 C) | at least 60 deg | extracted | loop |
 | TIA loop phase margin | loop broken between pd and fbp, three temperatures | 29 deg | 27 deg (slow, -20 C) | recorded | extracted | loop |
 | Bias start-up time | 1 us supply ramp, and full supply from the zero-current state | 0.33 us | 0.50 us (slow) | at most 2 us | extracted | startup |
-| Test-mode transimpedance error | dark, sequencer in Icarus, against the 50 MHz value | 1.09 % | 1.50 % (slow) | at most 5 % | extracted | testmode |
+| Test-mode transimpedance error | dark, sequencer in Icarus, against the 50 MHz value, -20 and 85 C as well | 1.01 % | 1.81 % (slow, 85 C) | at most 5 % | extracted | testmode |
 | Output offset within 5 mV | slow, 40 mismatch samples, dark and 12 uA | | 40 of 40 | at least 95 % | extracted | offset |
 | Output offset, sigma | slow, 40 mismatch samples, 12 uA | | 1.41 mV (mean 0.21 mV) | 3 sigma within 5 mV (project's stretch row, met) | extracted | offset |
 | Standing current Is of Md | slow, 40 samples, dark | | 5.66 uA mean, 4.43 uA lowest | | extracted | offset |
 | Core transimpedance | tia_p - tia_n at 50 MHz, core alone with its bias from references, three temperatures | 68.6 dBOhm | 67.1 dBOhm (fast, -20 C) | at least 60 dBOhm | extracted | core_ac |
 | Photodiode model bandwidth | alone into 50 Ohm | 0.451 GHz | 0.451 GHz | 0.44 to 0.46 GHz | bench model | pd |
-| Model bandwidth against the transistors | model against the ac bench at the same corner | 1.64 % | 2.06 % (fast) | at most 10 % | model | model |
-| Model SNR | 5 uA peak-to-peak, 3 uA mean | 19.99 | 18.52 (fast) | at least 20 (stretch, missed at typical and fast) | model | model |
+| Model bandwidth against the transistors | model against the ac bench at the same corner | 1.95 % | 2.35 % (fast) | at most 10 % | model | model |
+| Model SNR | 5 uA peak-to-peak, 3 uA mean | 19.96 | 18.43 (fast) | at least 20 (stretch, missed at typical and fast) | model | model |
 | Sequencer setup slack | routed, ss 100 C 1.60 V cells, 5% derate, 20 ns clock | 12.05 ns | | at least 0 | routed netlist | flow |
 | Sequencer hold slack | routed, ff -40 C 1.95 V cells, 5% derate | 0.16 ns | | at least 0 | routed netlist | flow |
 | Sequencer routing violations | detailed routing | 0 | | 0 | routed layout | flow |
@@ -114,7 +114,7 @@ The model (model/receiver.py) cascades the photodiode's transit-time pole (1 kOh
 | Cb | 0.067 fF | 0.067 fF | 0.067 fF |
 | Damping factor | 0.258 | 0.255 | 0.277 |
 | Natural frequency | 0.854 GHz | 0.731 GHz | 0.995 GHz |
-| Model and transistor bandwidth | 0.945, 0.929 GHz | 0.842, 0.826 GHz | 1.023, 1.003 GHz |
+| Model and transistor bandwidth | 0.945, 0.926 GHz | 0.842, 0.824 GHz | 1.023, 1.000 GHz |
 
 ## Layout
 
@@ -132,11 +132,11 @@ These sweeps are too long for CI. They run once with `make records` (records/rec
 
 | Corner | Transimpedance error, lowest to highest | Sigma | Limit |
 |---|---|---|---|
-| Typical | 0.19 to 2.07 % | 0.46 % | at most 5 % |
-| Slow | 0.41 to 2.71 % | 0.53 % | at most 5 % |
-| Fast | 0.03 to 1.49 % (mean 0.69 %) | 0.39 % | at most 5 % |
+| Typical | 0.13 to 1.93 % | 0.45 % | at most 5 % |
+| Slow | 0.23 to 2.38 % | 0.51 % | at most 5 % |
+| Fast | 0.00 to 1.48 % | 0.39 % | at most 5 % |
 
-Every sample meets the 5% limit. The settling at each strobe stays below 0.1% of a code step.
+Every sample meets the 5% limit. The settling at each strobe stays below 0.12% of a code step.
 
 ### Start-up over supply ramps
 
@@ -171,10 +171,37 @@ The range ends when Mc's gate has fallen to about 0.15 to 0.27 V and Mc leaves s
 
 | Swing | Typical | Slow | Fast |
 |---|---|---|---|
-| 20 uA | 37.3 mV, 0 errors | 33.3 mV, 0 errors | 38.1 mV, 0 errors |
-| 50 uA | 92.3 mV, 0 errors | 83.5 mV, 0 errors | 94.8 mV, 0 errors |
-| 100 uA | 176.8 mV, 0 errors | 179.8 mV, 0 errors | 186.7 mV, 0 errors |
-| 200 uA | 340.8 mV, 0 errors | 246.4 mV, 10 errors | 341.7 mV, 0 errors |
-| 400 uA | 388.7 mV, 0 errors | -205.5 mV, 64 errors | 666.0 mV, 0 errors |
+| 20 uA | 37.4 mV, 0 errors | 33.6 mV, 0 errors | 38.2 mV, 0 errors |
+| 50 uA | 92.8 mV, 0 errors | 84.8 mV, 0 errors | 95.0 mV, 0 errors |
+| 100 uA | 179.4 mV, 0 errors | 181.7 mV, 0 errors | 187.6 mV, 0 errors |
+| 200 uA | 346.5 mV, 0 errors | 244.0 mV, 10 errors | 346.6 mV, 0 errors |
+| 400 uA | 376.5 mV, 10 errors | -206.4 mV, 74 errors | 654.5 mV, 0 errors |
 
-The largest swing with an open eye and no errors is 400 uA at typical and fast, the largest tested, and 100 uA at slow. At slow and 200 uA the mean of 103 uA exceeds the loop's 41.7 uA range, so the output carries an offset and 10 bits slice wrong although the eye is still open. At typical and 400 uA the TIA compresses (the eye grows from 341 to 389 mV only).
+The largest swing with an open eye and no errors is 400 uA at fast, the largest tested, 200 uA at typical and 100 uA at slow. Where the mean (2 uA plus half the swing) exceeds the loop's range, 41.7 uA at slow and 73 uA at typical, the output carries an offset and bits slice wrong although the eye is still open. At typical and 400 uA the TIA also compresses (the eye grows from 347 to 377 mV only). With 0.2 mA follower sinks, typical at 400 uA read no errors (388.7 mV), so that point lies at the edge.
+
+### Crossed corners
+
+`make record-crossed` runs the benches at the crossings that the supply, temperature and process ranges allow, beyond the three corners of CI (records/crossed.toml for the receiver and records/crossed_core.toml for the core alone, both on the corners of records/crossed_corners.toml). Each of ss, ff, sf and fs is taken at 1.62 and 1.98 V with high and with low resistance and capacitance, at -20, 27 and 85 C, which makes 48 points a bench. The model and the power are taken at 27 C only. The output offset runs over 40 mismatch samples at five crossings at 1.62 V, and test mode over 40 samples where it reads highest.
+
+| Figure | Worst over the crossings | Where | Worst in CI | Limit |
+|---|---|---|---|---|
+| Bandwidth | 0.747 GHz | ff, 1.62 V, high rc, 85 C | 0.764 GHz | at least 0.65 GHz |
+| Peaking | 1.86 dB | ss, 1.98 V, high rc, 85 C | 1.82 dB | at most 3 dB |
+| Mid-band transimpedance | 65.2 dBOhm | ss, 1.62 V, low rc, -20 C | 65.6 dBOhm | at least 60 dBOhm |
+| Low cutoff | 0.42 MHz | ss, 1.98 V, low rc, -20 C | 0.37 MHz | at most 2 MHz |
+| Core transimpedance, core alone | 67.0 dBOhm | ss, 1.62 V, low rc, -20 C | 67.1 dBOhm | at least 60 dBOhm |
+| Input-referred noise | 0.295 uA | ss, 1.62 V, low rc, 85 C | 0.277 uA | at most 0.4 uA |
+| Vertical eye | 33.5 mV | ss, 1.98 V, high rc, 27 C | 33.6 mV | at least 10 mV |
+| Bit errors | 0 | every point | 0 | 0 |
+| Balancing loop phase margin | 74.0 deg | ss, 1.98 V, low rc, 85 C | 75.2 deg | at least 60 deg |
+| TIA loop phase margin | 25.6 deg | ss, 1.98 V, high rc, -20 C | 27.0 deg | recorded |
+| Bias start-up time | 0.55 us | sf, 1.62 V, high rc, -20 C | 0.50 us | at most 2 us |
+| Test-mode transimpedance error | 2.34 % | ss, 1.62 V, low rc, 85 C | 1.81 % | at most 5 % |
+| Test-mode error, 40 mismatch samples | 1.25 to 3.43 % (sigma 0.47 %) | ss, 1.62 V, low rc, 85 C | | at most 5 % |
+| Output offset within 5 mV, 40 mismatch samples | 40 of 40 at each | five crossings at 1.62 V | 40 of 40 | at least 95 % |
+| Output offset, three sigma at 12 uA | 4.50 mV | sf, 1.62 V, high rc, -20 C | 4.45 mV | within 5 mV (stretch) |
+| Output common mode | 0.115 to 0.206 V | ss, 1.62 V, low rc, -20 C and ff, 1.98 V, high rc, 85 C | 0.117 to 0.202 V | |
+| Model bandwidth against the transistors | 2.81 % | ff, 1.98 V, high rc, 27 C | 2.35 % | at most 10 % |
+| Total power | 4.14 mW | fs, 1.98 V, low rc, 27 C | 2.85 mW (typical) | at most 10 mW (typical) |
+
+Every point meets every binding row and the project's own rows. The model's SNR, a stretch goal, reads 19.07 to 22.97 and misses 20 at 6 of the 16 crossings, as it does at typical and fast. The sequencer's testbench has no transistor corner, and its flow times the standard cells' own slow and fast corners, so neither was crossed. The lowest bandwidth is at ff and 1.62 V with high resistance and capacitance, 2% below the slow corner's at 85 C. In the offset run at sf, 1.62 V, high rc and -20 C, the lowest samples give 4.14 uA from Md and 3.27 uA through Mc in the dark, and Mc's gate keeps 0.037 V above its 0.4 V floor at 12 uA, against 4.43 uA, 3.68 uA and 0.038 V at slow. The test-mode error read 3.16% at ss, 1.62 V, low rc and 85 C before the follower sinks were cut to 0.15 mA (doc/failures.md), and the test-mode row now runs at -20 and 85 C at each corner in CI as well.

@@ -154,7 +154,7 @@ Fix: the bias cell puts about 2 pF of nfet_01v8 gate (W 16 um, L 16 um) on vcas,
 
 ## Model SNR just short of its goal
 
-What failed: the model bench reads an SNR of 19.99 at typical and 18.52 at fast at 5 uA peak-to-peak, against the goal of 20 (a stretch row, which gates nothing). Slow reads 23.58.
+What failed: the model bench reads an SNR of 19.96 at typical and 18.43 at fast at 5 uA peak-to-peak, against the goal of 20 (a stretch row, which gates nothing). Slow reads 23.57.
 
 Cause: the circuit's own input noise, 0.25 uA at typical and 0.27 uA at fast from 1 MHz to 1 GHz, dominates the photodiode's 0.022 uA at a 3 uA mean. RF of both halves and the common-source devices make most of it, and the peaked response carries their noise up to 1 GHz.
 
@@ -174,4 +174,4 @@ What failed: the crossed-corner record (`make record-crossed`) read a test-mode 
 
 Cause: the injector drew 4.99, 9.98 and 14.96 uA and tia_p moved 11.7 mV for each code, so the TIA and the injector were linear. The follower gain rose from 0.78 to 0.81 over the codes. The outputs rested at 0.116 V, within four thermal voltages of the 0.2 mA sinks' saturation edge in weak inversion, so the sinks' conductance fell as each code lifted outp.
 
-Fix: the sinks carry 0.15 mA (W 120 um), which lifts the outputs by about 13 mV. At that crossing, trial runs read 2.34% with 0.15 mA sinks, 1.78% with 0.1 mA sinks and 1.40% with followers of twice the width. The two larger changes cost 9 and 28 MHz of the lowest bandwidth (ff, 1.62 V, high rc, 85 C), and the wider followers raised the peaking at slow and 85 C from 1.87 to 2.36 dB. The 0.15 mA sinks cost 2.5 MHz there.
+Fix: the sinks carry 0.15 mA (W 120 um), which lifts the outputs by about 13 mV. At that crossing, trial runs read 2.34% with 0.15 mA sinks, 1.78% with 0.1 mA sinks and 1.40% with followers of twice the width. The two larger changes cost 9 and 28 MHz of the lowest bandwidth (ff, 1.62 V, high rc, 85 C), and the wider followers raised the peaking at slow and 85 C from 1.87 to 2.36 dB. The 0.15 mA sinks cost 2.5 MHz there. They also moved the largest-swing record at typical and 400 uA, where the mean is beyond the balancing loop's range, from no errors to 10 errors.
