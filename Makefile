@@ -85,7 +85,8 @@ record-swing: all benches/eye_pattern.sp
 		$(RECORD) eye_amplitude --corner $$corner --at ipp=20u,50u,100u,200u,400u || exit $$?; \
 	done 2>&1 | tee build/records/swing.log
 
-# crossed corners: the small-signal and eye benches sweep temperature themselves
+# crossed corners
+# the small-signal and eye benches sweep temperature through their own rows, so only the others take --at temp
 CROSSED := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' records/crossed_corners.toml | paste -sd, -)
 CROSSED_OFFSET := ss_1v62_rc_high:85 ss_1v62_rc_low:-20 ss_1v62_rc_low:85 sf_1v62_rc_high:-20 fs_1v62_rc_high:-20
 CROSS = signoff sim records/crossed.toml

@@ -15,8 +15,8 @@ xmref sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2
 xmsp outp sink_gate vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=15 ad=18.56 as=18.56 pd=132.6 ps=132.6
 xmsn outn sink_gate vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=15 ad=18.56 as=18.56 pd=132.6 ps=132.6
 * 15 times the reference, 0.15 mA each. Less current lifts the outputs by
-* about 13 mV, so the sinks stay saturated at slow, low rc and 85 C, where
-* 0.2 mA made the test-mode slope 3.2% high
+* about 13 mV, away from the sinks' saturation edge at slow, low rc and 85 C,
+* where 0.2 mA made the test-mode slope 3.2% high
 
 * wiring
 cw_outp outp vss 8f
