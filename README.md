@@ -52,7 +52,7 @@ The output offset at slow has a sigma of 1.41 mV over the 40 samples (mean 0.21 
 
 Beyond these corners, `make record-crossed` runs the benches at every crossing of ss, ff, sf and fs with both supply ends, both resistance and capacitance corners and -20, 27 and 85 C. Every row holds at all 48 points. The lowest bandwidth there is 0.747 GHz (ff, 1.62 V, high rc, 85 C) and the highest test-mode error 2.34% (ss, 1.62 V, low rc, 85 C). The datasheet lists the rest.
 
-CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the four planted faults) took 5 min 11 s of wall time on 8 cores.
+CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the four planted faults) took 5 min 11 s of wall time on 8 cores, and 12 min 4 s when held to 2 of them with taskset.
 
 ![eye at typical](doc/eye_typical.png) ![response over the corners](doc/response_corners.png)
 
