@@ -50,7 +50,7 @@ At fast and -20 C, the highest bandwidth of the window, the response holds betwe
 
 The output offset at slow has a sigma of 1.41 mV over the 40 samples (mean 0.21 mV), so three sigma is 4.2 mV. The standing current Is of Md is 5.66 uA on average at slow (one of the 40 samples reads 4.43 uA), and Mc still carries at least 3.68 uA in the dark in every sample.
 
-Beyond these corners, `make record-crossed` runs the benches at every crossing of ss, ff, sf and fs with both supply ends, both resistance and capacitance corners and -20, 27 and 85 C. Every binding row and every row of the project's own holds at all 48 points. The lowest bandwidth there is 0.747 GHz (ff, 1.62 V, high rc, 85 C) and the highest test-mode error 2.34% (ss, 1.62 V, low rc, 85 C). The datasheet lists the rest.
+Beyond these corners, `make record-crossed` runs the benches, with the same extracted core and schematic blocks, at every crossing of ss, ff, sf and fs with both supply ends, both resistance and capacitance corners and -20, 27 and 85 C. Every binding row and every row of the project's own holds at all 48 points. The lowest bandwidth there is 0.747 GHz (ff, 1.62 V, high rc, 85 C) and the highest test-mode error 2.34% (ss, 1.62 V, low rc, 85 C). The datasheet lists the rest.
 
 CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the four planted faults) took 5 min 11 s of wall time on 8 cores, and 12 min 4 s when held to 2 of them with taskset.
 

@@ -181,7 +181,7 @@ The largest swing with an open eye and no errors is 400 uA at fast, the largest 
 
 ### Crossed corners
 
-`make record-crossed` runs the benches at the crossings that the supply, temperature and process ranges allow, beyond the three corners of CI (records/crossed.toml for the receiver and records/crossed_core.toml for the core alone, both on the corners of records/crossed_corners.toml). Each of ss, ff, sf and fs is taken at 1.62 and 1.98 V with high and with low resistance and capacitance, at -20, 27 and 85 C, which makes 48 points a bench. The model and the power are taken at 27 C only. The output offset runs over 40 mismatch samples at five crossings at 1.62 V, and test mode over 40 samples where it reads highest.
+`make record-crossed` runs the benches at the crossings that the supply, temperature and process ranges allow, beyond the three corners of CI (records/crossed.toml for the receiver and records/crossed_core.toml for the core alone, both on the corners of records/crossed_corners.toml). Like the other records, it simulates the extracted core with the buffer, low-pass, injector and bias from their schematics. Each of ss, ff, sf and fs is taken at 1.62 and 1.98 V with high and with low resistance and capacitance, at -20, 27 and 85 C, which makes 48 points a bench. The model and the power are taken at 27 C only. The output offset runs over 40 mismatch samples at five crossings at 1.62 V, and test mode over 40 samples where it reads highest.
 
 | Figure | Worst over the crossings | Where | Worst in CI | Limit |
 |---|---|---|---|---|

@@ -170,8 +170,8 @@ Fix: the ramp deck's step scales with the ramp (a two-thousandth of it, 0.2 ns a
 
 ## Test-mode slope high at slow, low rc and 85 C
 
-What failed: the crossed-corner record (`make record-crossed`) read a test-mode error of 3.16% at ss, 1.62 V, low resistance and capacitance and 85 C, and 4.36% in the worst of 40 mismatch samples there, against 1.50% at the slow corner in CI. Every row still held.
+What failed: the crossed-corner record (`make record-crossed`, extracted core) read a test-mode error of 3.16% at ss, 1.62 V, low resistance and capacitance and 85 C, and 4.36% in the worst of 40 mismatch samples there, against 1.50% at the slow corner in CI. Every row still held.
 
 Cause: the injector drew 4.99, 9.98 and 14.96 uA and tia_p moved 11.7 mV for each code, so the TIA and the injector were linear. The follower gain rose from 0.78 to 0.81 over the codes. The outputs rested at 0.116 V, within four thermal voltages of the 0.2 mA sinks' saturation edge in weak inversion, so the sinks' conductance fell as each code lifted outp.
 
-Fix: the sinks carry 0.15 mA (W 120 um), which lifts the outputs by about 13 mV. At that crossing, trial runs read 2.34% with 0.15 mA sinks, 1.78% with 0.1 mA sinks and 1.40% with followers of twice the width. The two larger changes cost 9 and 28 MHz of the lowest bandwidth (ff, 1.62 V, high rc, 85 C), and the wider followers raised the peaking at slow and 85 C from 1.87 to 2.36 dB. The 0.15 mA sinks cost 2.5 MHz there. They also moved the largest-swing record at typical and 400 uA, where the mean is beyond the balancing loop's range, from no errors to 10 errors.
+Fix: the sinks carry 0.15 mA (W 120 um), which lifts the outputs by about 13 mV. At that crossing, trial runs of the testmode and ac benches on the extracted core read 2.34% with 0.15 mA sinks, 1.78% with 0.1 mA sinks and 1.40% with followers of twice the width. The two larger changes cost 9 and 28 MHz of the lowest bandwidth (ff, 1.62 V, high rc, 85 C), and the wider followers raised the peaking at slow and 85 C from 1.87 to 2.36 dB. The 0.15 mA sinks cost 2.5 MHz there. They also moved the largest-swing record at typical and 400 uA, where the mean is beyond the balancing loop's range, from no errors to 10 errors.
