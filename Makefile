@@ -5,7 +5,8 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all sequencer sequencer-bench layout layout-png eye plots flow test pytest signoff clean \
-	records record-testmode record-startup record-balance record-swing record-crossed
+	records record-testmode record-startup record-balance record-swing record-crossed \
+	record-crossed-sweeps
 
 all: sequencer layout
 
@@ -59,7 +60,7 @@ test: pytest signoff
 CORNERS := typical slow fast
 RECORD = signoff sim records/records.toml
 
-records: record-testmode record-startup record-balance record-swing record-crossed
+records: record-testmode record-startup record-balance record-swing record-crossed record-crossed-sweeps
 
 record-testmode: all
 	@mkdir -p build/records
@@ -100,6 +101,20 @@ record-crossed: all
 	  for case in $(CROSSED_OFFSET); do \
 	    $(CROSS) offset --corner $${case%:*} --at temp=$${case#*:} --samples 40 --out build/signoff/crossed_offset; \
 	  done; } 2>&1 | tee build/records/crossed.log
+
+# the longer sweeps at the crossings, and the offset at the high supply
+CROSSED_HIGH := $(shell sed -n 's/^name = "\(.*1v98.*\)"$$/\1/p' records/crossed_corners.toml | paste -sd, -)
+CROSS_RECORD = signoff sim records/crossed_records.toml
+
+record-crossed-sweeps: all benches/eye_pattern.sp
+	@mkdir -p build/records
+	{ $(CROSS_RECORD) balance_range --corner $(CROSSED) --at temp=-20,27,85 --out build/signoff/crossed_balance; \
+	  $(CROSS_RECORD) startup_ramp --corner $(CROSSED) --at temp=-20,27,85 --at ramp=10n,100n,1u,10u,100u,1m \
+	    --out build/signoff/crossed_startup; \
+	  $(CROSS_RECORD) eye_amplitude --corner $(CROSSED) --at temp=-20,27,85 --at ipp=50u,100u,200u,400u \
+	    --out build/signoff/crossed_swing; \
+	  $(CROSS) offset --corner $(CROSSED_HIGH) --at temp=-20,85 --samples 40 --out build/signoff/crossed_offset_high; \
+	} 2>&1 | tee build/records/crossed_sweeps.log
 
 clean:
 	rm -rf build

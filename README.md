@@ -50,7 +50,7 @@ At fast and -20 C, the highest bandwidth of the window, the response holds betwe
 
 The output offset at slow has a sigma of 1.41 mV over the 40 samples (mean 0.21 mV), so three sigma is 4.2 mV. The standing current Is of Md is 5.66 uA on average at slow (one of the 40 samples reads 4.43 uA), and Mc still carries at least 3.68 uA in the dark in every sample.
 
-Beyond these corners, `make record-crossed` runs the benches, with the same extracted core and schematic blocks, at every crossing of ss, ff, sf and fs with both supply ends, both resistance and capacitance corners and -20, 27 and 85 C. Every binding row and every row of the project's own holds at all 48 points. The lowest bandwidth there is 0.747 GHz (ff, 1.62 V, high rc, 85 C) and the highest test-mode error 2.34% (ss, 1.62 V, low rc, 85 C). The datasheet lists the rest.
+Beyond these corners, `make record-crossed` runs the benches, with the same extracted core and schematic blocks, at every crossing of ss, ff, sf and fs with both supply ends, both resistance and capacitance corners and -20, 27 and 85 C. Every binding row and every row of the project's own holds at all 48 points. The lowest bandwidth there is 0.747 GHz (ff, 1.62 V, high rc, 85 C) and the highest test-mode error 2.34% (ss, 1.62 V, low rc, 85 C). `make record-crossed-sweeps` takes the start-up ramps, the balancing range and the swing sweep to the same points (0.53 us, 41.1 uA and 100 uA at their worst, all at sf, 1.62 V, high rc, -20 C), and the offset over mismatch to the crossings at 1.98 V (40 of 40 at each). The datasheet lists the rest.
 
 CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the four planted faults) took 5 min 11 s of wall time on 8 cores, and 12 min 4 s when held to 2 of them with taskset.
 
@@ -126,7 +126,7 @@ The project needs `signoff`, the sign-off command of this workplace, which judge
 - `make test` is what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/.
 - `make plots` remakes the plots above and in the datasheet, and `make layout` the core's GDS.
 - `make records` runs the sweeps too long for CI into build/records (records/records.toml): test mode over 40 mismatch samples at each corner, start-up over supply ramps from 10 ns to 1 ms, the balancing loop's range, the largest photocurrent swing and the crossed corners. Their results are in the datasheet.
-- `make record-crossed` runs the benches at the crossings that the supply and temperature ranges allow (records/crossed.toml): ss, ff, sf and fs, each at 1.62 and 1.98 V with high and low resistance and capacitance, at -20, 27 and 85 C, and the offset and test mode over mismatch where they are tightest.
+- `make record-crossed` runs the benches at the crossings that the supply and temperature ranges allow (records/crossed.toml): ss, ff, sf and fs, each at 1.62 and 1.98 V with high and low resistance and capacitance, at -20, 27 and 85 C, and the offset and test mode over mismatch where they are tightest. `make record-crossed-sweeps` (records/crossed_records.toml) runs the start-up ramps, the balancing range and the swing sweep at the same points, and the offset over mismatch at 1.98 V.
 - `make sequencer-bench` runs the sequencer's self-checking testbench and its reset test in Icarus, and prints the failed checks and the outputs left unknown after reset.
 
 Single benches run with `signoff sim signoff/basepeak.toml BENCH --corner typical`, where BENCH is one of pd, ac, noise, loop, startup, eye, offset, testmode and model, and `signoff sim signoff/core.toml core_ac --corner typical` runs the core's own bench. `signoff sim signoff/basepeak.toml sequencer` runs the sequencer's testbenches, and `signoff sim signoff/basepeak.toml flow` (or `make flow`) routes the sequencer and times it in about 2 minutes. Neither has a corner.

@@ -181,7 +181,7 @@ The largest swing with an open eye and no errors is 400 uA at fast, the largest 
 
 ### Crossed corners
 
-`make record-crossed` runs the benches at the crossings that the supply, temperature and process ranges allow, beyond the three corners of CI (records/crossed.toml for the receiver and records/crossed_core.toml for the core alone, both on the corners of records/crossed_corners.toml). Like the other records, it simulates the extracted core with the buffer, low-pass, injector and bias from their schematics. Each of ss, ff, sf and fs is taken at 1.62 and 1.98 V with high and with low resistance and capacitance, at -20, 27 and 85 C, which makes 48 points a bench. The model and the power are taken at 27 C only. The output offset runs over 40 mismatch samples at five crossings at 1.62 V, and test mode over 40 samples where it reads highest.
+`make record-crossed` runs the benches at the crossings that the supply, temperature and process ranges allow, beyond the three corners of CI (records/crossed.toml for the receiver and records/crossed_core.toml for the core alone, both on the corners of records/crossed_corners.toml). Like the other records, it simulates the extracted core with the buffer, low-pass, injector and bias from their schematics. Each of ss, ff, sf and fs is taken at 1.62 and 1.98 V with high and with low resistance and capacitance, at -20, 27 and 85 C, which makes 48 points a bench. The model and the power are taken at 27 C only. The output offset runs over 40 mismatch samples at five crossings at 1.62 V, and test mode over 40 samples where it reads highest. `make record-crossed-sweeps` (records/crossed_records.toml) takes the start-up ramps, the balancing range and the swing sweep of the records above to the same 48 points, and the output offset over 40 samples to the eight crossings at 1.98 V, at -20 and 85 C.
 
 | Figure | Worst over the crossings | Where | Worst in CI | Limit |
 |---|---|---|---|---|
@@ -196,12 +196,18 @@ The largest swing with an open eye and no errors is 400 uA at fast, the largest 
 | Balancing loop phase margin | 74.0 deg | ss, 1.98 V, low rc, 85 C | 75.2 deg | at least 60 deg |
 | TIA loop phase margin | 25.6 deg | ss, 1.98 V, high rc, -20 C | 27.0 deg | recorded |
 | Bias start-up time | 0.55 us | sf, 1.62 V, high rc, -20 C | 0.50 us | at most 2 us |
+| Bias start-up time, supply ramps of 10 ns to 1 ms | 0.53 us (1 us ramp) | sf, 1.62 V, high rc, -20 C | 0.50 us (slow, record) | at most 2 us |
 | Test-mode transimpedance error | 2.34 % | ss, 1.62 V, low rc, 85 C | 1.81 % | at most 5 % |
 | Test-mode error, 40 mismatch samples | 1.25 to 3.43 % (sigma 0.47 %) | ss, 1.62 V, low rc, 85 C | | at most 5 % |
 | Output offset within 5 mV, 40 mismatch samples | 40 of 40 at each | five crossings at 1.62 V | 40 of 40 | at least 95 % |
+| Output offset within 5 mV, 40 mismatch samples, 1.98 V | 40 of 40 at each (largest 3.45 mV) | eight crossings at -20 and 85 C | | |
 | Output offset, three sigma at 12 uA | 4.50 mV | sf, 1.62 V, high rc, -20 C | 4.45 mV | within 5 mV (stretch) |
+| Largest mean that the balancing loop cancels | 41.1 uA | sf, 1.62 V, high rc, -20 C | 41.7 uA (slow, record) | |
+| Largest swing with an open eye and no errors | 100 uA | ss and sf, 1.62 V, high rc, -20 C | 100 uA (slow, record) | |
 | Output common mode | 0.115 to 0.206 V | ss, 1.62 V, low rc, -20 C and ff, 1.98 V, high rc, 85 C | 0.117 to 0.202 V | |
 | Model bandwidth against the transistors | 2.81 % | ff, 1.98 V, high rc, 27 C | 2.35 % | at most 10 % |
 | Total power | 4.14 mW | fs, 1.98 V, low rc, 27 C | 2.85 mW (typical) | at most 10 mW (typical) |
 
 Every point meets every binding row and the project's own rows. The model's SNR, a stretch goal, reads 19.07 to 22.97 and misses 20 at 6 of the 16 crossings, as it does at typical and fast. The sequencer's testbench has no transistor corner, and its flow times the standard cells' own slow and fast corners, so neither was crossed. The lowest bandwidth is at ff and 1.62 V with high resistance and capacitance, 2% below the slow corner's at 85 C. In the offset run at sf, 1.62 V, high rc and -20 C, the lowest samples give 4.14 uA from Md and 3.27 uA through Mc in the dark, and Mc's gate keeps 0.037 V above its 0.4 V floor at 12 uA, against 4.43 uA, 3.68 uA and 0.038 V at slow. The test-mode error read 3.16% at ss, 1.62 V, low rc and 85 C before the follower sinks were cut to 0.15 mA (doc/failures.md), and the test-mode row now runs at -20 and 85 C at each corner in CI as well.
+
+The balancing range follows the supply. It is 41 to 67 uA at 1.62 V and 79 to 110 uA at 1.98 V. The swing sweep follows the resistance and capacitance corner. With low rc every crossing takes 400 uA with no errors. With high rc the largest clean swing is 200 uA, and 100 uA at ss and sf at 1.62 V and -20 C, as at the slow corner. At 1.98 V the lowest Md sample gives 4.74 uA and Mc keeps at least 4.06 uA in the dark (sf, high rc, -20 C). Mc's gate keeps 0.144 V below its vdd - 0.3 V ceiling in the dark at ff, high rc and 85 C, its closest approach, and 0.42 V above its floor at 12 uA.
