@@ -210,4 +210,4 @@ The largest swing with an open eye and no errors is 400 uA at fast, the largest 
 
 Every point meets every binding row and the project's own rows. The model's SNR, a stretch goal, reads 19.07 to 22.97 and misses 20 at 6 of the 16 crossings, as it does at typical and fast. The sequencer's testbench has no transistor corner, and its flow times the standard cells' own slow and fast corners, so neither was crossed. The lowest bandwidth is at ff and 1.62 V with high resistance and capacitance, 2% below the slow corner's at 85 C. In the offset run at sf, 1.62 V, high rc and -20 C, the lowest samples give 4.14 uA from Md and 3.27 uA through Mc in the dark, and Mc's gate keeps 0.037 V above its 0.4 V floor at 12 uA, against 4.43 uA, 3.68 uA and 0.038 V at slow. The test-mode error read 3.16% at ss, 1.62 V, low rc and 85 C before the follower sinks were cut to 0.15 mA (doc/failures.md), and the test-mode row now runs at -20 and 85 C at each corner in CI as well.
 
-The balancing range follows the supply. It is 41 to 67 uA at 1.62 V and 79 to 110 uA at 1.98 V. The swing sweep follows the resistance and capacitance corner. With low rc every crossing takes 400 uA with no errors. With high rc the largest clean swing is 200 uA, and 100 uA at ss and sf at 1.62 V and -20 C, as at the slow corner. At 1.98 V the lowest Md sample gives 4.74 uA and Mc keeps at least 4.06 uA in the dark (sf, high rc, -20 C). Mc's gate keeps 0.144 V below its vdd - 0.3 V ceiling in the dark at ff, high rc and 85 C, its closest approach, and 0.42 V above its floor at 12 uA.
+The balancing range follows the supply. It is 41 to 67 uA at 1.62 V and 79 to 110 uA at 1.98 V. The swing sweep follows the resistance and capacitance corner. With low rc every crossing takes 400 uA with no errors. With high rc the largest clean swing is 200 uA, and 100 uA at ss and sf at 1.62 V and -20 C, as at the slow corner. Beyond the loop's range the rest of the mean offsets the output, and more so with high rc. At a 200 uA mean the balancing-range sweep reads 366 mV with high rc against 257 mV with low rc at ss and 1.62 V, and 242 against 140 mV at ff and 1.98 V (27 C). At 1.98 V the lowest Md sample gives 4.74 uA and Mc keeps at least 4.06 uA in the dark (sf, high rc, -20 C). Mc's gate keeps 0.144 V below its vdd - 0.3 V ceiling in the dark at ff, high rc and 85 C, its closest approach, and 0.42 V above its floor at 12 uA.
