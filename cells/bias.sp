@@ -27,7 +27,7 @@ xcvcas vss vcas vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 nf=1 ad=4.64 as=4.64 p
 xms1 kick vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * vbn sense, outweighs the pull-up once vbn is up
 xms2 kick vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* small pull-down on vbp to limit the start-up overshoot
+* starts the mirror by pulling vbp down while vbn is low
 xms3 vbp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wiring
