@@ -175,3 +175,27 @@ What failed: the crossed-corner record (`make record-crossed`, extracted core) r
 Cause: the injector drew 4.99, 9.98 and 14.96 uA and tia_p moved 11.7 mV for each code, so the TIA and the injector were linear. The follower gain rose from 0.78 to 0.81 over the codes. The outputs rested at 0.116 V, within four thermal voltages of the 0.2 mA sinks' saturation edge in weak inversion, so the sinks' conductance fell as each code lifted outp.
 
 Fix: the sinks carry 0.15 mA (W 120 um), which lifts the outputs by about 13 mV. At that crossing, trial runs of the testmode and ac benches on the extracted core read 2.34% with 0.15 mA sinks, 1.78% with 0.1 mA sinks and 1.40% with followers of twice the width. The two larger changes cost 9 and 28 MHz of the lowest bandwidth (ff, 1.62 V, high rc, 85 C), and the wider followers raised the peaking at slow and 85 C from 1.87 to 2.36 dB. The 0.15 mA sinks cost 2.5 MHz there. They also moved the largest-swing record at typical and 400 uA, where the mean is beyond the balancing loop's range, from no errors to 10 errors.
+
+## Range source beside Mc on at a 12 uA mean
+
+What failed: a pfet_01v8 range source (W 40 um, L 0.25 um, about 1 kOhm to vdd) with its gate on the hold node carried 4 to 11 uA at a 12 uA mean, where it adds its shot noise, and still cancelled only 210 uA at slow and -20 C. A fixed shift of 0.2 to 0.35 V between hold and its gate (an ideal source, scratch runs) kept it off at fast but cut the range at slow and -20 C to 80 to 180 uA. These are dc sweeps of the mean to 400 uA on the schematic core at every corner and both temperature ends.
+
+Cause: at slow and -20 C the hold node rests at 0.53 to 0.64 V at a 12 uA mean, only 0.4 to 0.5 V above the level where the OTA's output loses its gain (0.1 to 0.15 V). Any source that is off at 12 uA must reach 200 uA or more inside that span, and a PMOS at 1.62 V and -20 C needs 1.2 to 1.4 V of gate drive for it. The top 0.6 V of the OTA's range stays unused at slow.
+
+Fix: in the candidate, an nfet_01v8_lvt follower drives Mc's gate from hold, so Mc works one NMOS gate-source voltage higher (about 0.5 V at slow, 0.3 V at fast). The range source (W 100 um, L 0.35 um, about 0.7 kOhm, behind a cascode with its gate at vss) keeps its gate on hold and takes over as hold falls. A MOS capacitor on hold inverts as hold falls and the low-pass resistors go from 53 to 20 kOhm. On the schematic core the range then reads 270 uA at slow and -20 C and 320 to 400 uA elsewhere, and the balancing loop holds 70.5 to 79 deg at a 250 uA mean and 85 deg at 12 uA, with its crossover at 1.01 MHz or less. The range source carries 0.2 uA or less at a 3 uA mean. The supply row is not met yet (next notes), so the candidate is not in cells/ and the core is not redrawn.
+
+## Follower's body effect let the supply reach Mc
+
+What failed: with the follower's body on vss, the supply bench (ac from vdd against ac from the photocurrent, 12 uA mean) read 15 to 20 uA/V at -20 C and 64 to 85 uA/V at 85 C on the schematic candidate. Probes in series with each source gave 15.5 uA/V through Mc alone at fast and 85 C, 1 MHz.
+
+Cause: the hold node follows vdd within 5% through Ch, but a source follower with its body on vss passes only about 85% of its gate's ripple, so Mc's gate moved 0.15 V for each volt on vdd.
+
+Fix: with the follower's body tied to its source (an isolated p-well in deep n-well, in the candidate) Mc's share fell to 2.8 uA/V and Mc's gate followed vdd within 1.1%.
+
+## Dummy range source that did not copy the real one
+
+What failed: with only a cascode on pdd as the dummy of the range source, gate and source on vdd, the supply figure rose with frequency to 95 uA/V at 500 MHz (fast, 85 C). A full copy of the range source on pdd, its gate on vdd, brought it to 19 to 31 uA/V, still above 5 uA/V from about 150 MHz up.
+
+Cause: the bare dummy coupled pdd to vdd through its gate overlap, where the real cascode couples pd to vss. With the full copy, the range source itself leaks 1 to 3.5 uA at a 12 uA mean at 85 C, its cascode conducts that current, and vdd then reaches pd through the range source's large drain junction. The dummy copy is off, so its cascode isolates pdd.
+
+Fix: none yet. A sink of 2.5 uA on each range-source drain, meant to take the leakage away from the cascodes, gave 4.6 to 6.3 uA/V at -20 C but 45 to 61 uA/V at 85 C, because the dummy's cascode (gate on vss) conducted 2.7 uA in reverse from pdd into its sink. A longer range source (L 0.5 um) leaks no less at a 12 uA mean at fast and 85 C and loses 30 uA of range at slow. The open choice is a cascode gate or sink that cannot pull pd or pdd, or a range source that is fully off at 85 C without losing range at -20 C.
