@@ -19,6 +19,7 @@ PEAK_TO_PEAK = 5e-6
 MEAN = 3e-6
 
 BRIDGE_INPUTS = ("pd", "fbp")
+DUMMY_INPUTS = ("pdd", "fbn")
 OUTPUT = "tia_p"
 
 
@@ -120,6 +121,8 @@ def main():
         text = stream.read()
     bridge_input = blocks.coupling(text, "core", ("pd",), OUTPUT)
     bridge = blocks.coupling(text, "core", BRIDGE_INPUTS, OUTPUT)
+    input_coupling = sum(blocks.coupling(text, "core", BRIDGE_INPUTS, net) for net in DUMMY_INPUTS)
+    output_coupling = blocks.coupling(text, "core", (OUTPUT,), "tia_n")
     frequency, gain, admittance, feedback = blocks.read_open_loop(os.path.join(folder, "open_loop.txt"))
     dc_gain = blocks.dc_value(frequency, gain, "the open-loop gain")
     rf = blocks.dc_value(frequency, feedback, "RF")
@@ -150,6 +153,8 @@ def main():
         ("rf_ohm", "%.2f", tia.rf),
         ("cin_ff", "%.2f", tia.cin * 1e15),
         ("bridge_ff", "%.4f", tia.bridge * 1e15),
+        ("input_coupling_ff", "%.3f", input_coupling * 1e15),
+        ("output_coupling_ff", "%.3f", output_coupling * 1e15),
         ("zeta", "%.4f", tia.damping()),
         ("fn_ghz", "%.5f", tia.natural_frequency() / (2 * math.pi * 1e9)),
         ("fit_low_ghz", "%.4f", band[0] / 1e9),

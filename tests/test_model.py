@@ -229,6 +229,9 @@ Cw2 tia_p fbp
 + 2.709e-17
 Cw3 pd vss 3e-15
 Cw4 fbn tia_p 2.5e-17
+Cw5 pdd fbp 1.1e-15
+Cw6 tia_n tia_p 2.2e-15
+Cw7 pd fbn 3e-16
 X1 pd tia_p vss sky130_fd_pr__res_high_po_1p41 l=11
 .ends core
 .subckt other pd tia_p
@@ -240,6 +243,13 @@ C1 pd tia_p 1p
 def test_bridge_is_read_from_the_core_alone():
     assert blocks.coupling(NETLIST, "core", ("pd", "fbp"), "tia_p") == pytest.approx(0.06731e-15, rel=1e-9)
     assert blocks.coupling(NETLIST, "core", ("pd",), "tia_p") == pytest.approx(0.04022e-15, rel=1e-9)
+
+
+def test_couplings_between_the_halves_are_read_apart_from_the_bridge():
+    inputs = sum(blocks.coupling(NETLIST, "core", ("pd", "fbp"), net) for net in ("pdd", "fbn"))
+    assert inputs == pytest.approx(1.4e-15, rel=1e-9)
+    assert blocks.coupling(NETLIST, "core", ("tia_p",), "tia_n") == pytest.approx(2.2e-15, rel=1e-9)
+    assert blocks.coupling(NETLIST, "core", ("tia_n",), "tia_p") == pytest.approx(2.2e-15, rel=1e-9)
 
 
 @pytest.mark.parametrize("netlist", [
