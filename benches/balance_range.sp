@@ -6,7 +6,8 @@ vsupply vdd 0 {vdd}
 iphoto 0 light dc 0
 
 .control
-dc iphoto 0 200u 1u
+save outp outn xdut.xcore.xbalance_hold
+dc iphoto 0 300u 1u
 let offset = v(outp) - v(outn)
 let mc_gate = v(xdut.xcore.xbalance_hold)
 set wr_singlescale

@@ -15,12 +15,14 @@ def main():
     if size[0] > LIMIT:
         raise measure.MeasurementError("the offset is %.1f mV already in the dark" % (size[0] * 1e3))
     if size.max() <= LIMIT:
-        # the loop still cancels at the sweep's end, which is then a bound below the range
-        print("range_ua: beyond the sweep")
-        print("range_above_ua = %.1f" % (mean[-1] * 1e6))
-        return
-    limit = measure.first_crossing(mean, size, LIMIT)
+        # the loop still cancels at the sweep's end, so the end is only a bound below the range
+        limit = mean[-1]
+        beyond = 1
+    else:
+        limit = measure.first_crossing(mean, size, LIMIT)
+        beyond = 0
     print("range_ua = %.2f" % (limit * 1e6))
+    print("range_beyond_sweep = %d" % beyond)
     print("mc_gate_at_range_v = %.4f" % np.interp(limit, mean, gate))
 
 

@@ -166,7 +166,7 @@ What failed: the start-up record at a 1 ms ramp ran for over ten minutes without
 
 Cause: the ramp deck gave .tran a 1 ns step at every ramp, and ngspice caps its internal step at that, so the 1 ms ramp took over a million steps. At fast the offset never left 5 mV within the first 100 uA sweep, so the .meas found no crossing and the lines after it used a missing value.
 
-Fix: the ramp deck's step scales with the ramp (a two-thousandth of it, 0.2 ns at least), and the balancing range is read by benches/balance_range_post.py over a sweep to 200 uA. A sweep that never leaves 5 mV prints its end as a bound, and tests/test_balance_range.py holds both cases.
+Fix: the ramp deck's step scales with the ramp (a two-thousandth of it, 0.2 ns at least), and the balancing range is read by benches/balance_range_post.py over a sweep to 300 uA. A sweep that never leaves 5 mV prints its end as a bound, and tests/test_balance_range.py holds both cases.
 
 ## Test-mode slope high at slow, low rc and 85 C
 
