@@ -33,6 +33,9 @@ benches/eye_light.sp: benches/prbs.py
 benches/eye_pattern.sp: benches/prbs.py
 	$(PYTHON) benches/prbs.py --pattern > $@
 
+benches/overload_light.sp: benches/prbs.py
+	$(PYTHON) benches/prbs.py --overload > $@
+
 eye: all
 	signoff sim signoff/basepeak.toml eye --corner typical
 

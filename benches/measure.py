@@ -289,3 +289,29 @@ def peaking_db(frequency, gain, point):
     """Largest rise of the response above its mid-band value, anywhere in the sweep; 0 when flat."""
     _, relative = normalised(frequency, gain, point)
     return float(20 * np.log10(max(relative.max(), 1.0)))
+
+
+def window_mean(time, signal, begin, end):
+    """Time average of a waveform on an uneven grid from begin to end, with both ends interpolated."""
+    if not begin < end:
+        raise MeasurementError("the window is empty")
+    if time[0] > begin or time[-1] < end:
+        raise MeasurementError("the waveform does not cover %g to %g s" % (begin, end))
+    inside = (time > begin) & (time < end)
+    points = np.concatenate(([begin], time[inside], [end]))
+    values = np.interp(points, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (end - begin))
+
+
+def release_step(time, control, node, threshold, before, after):
+    """Change of a node across the last falling edge of a control line, read before and after it."""
+    high = control > threshold
+    falling = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    if len(falling) == 0:
+        raise MeasurementError("the control line never falls")
+    edge = crossing(time, control, falling[-1], threshold)
+    if edge - before < time[0] or edge + after > time[-1]:
+        raise MeasurementError("the waveform does not cover the release at %g s" % edge)
+    if np.any(high[falling[-1]:]):
+        raise MeasurementError("the control line rises again after its release")
+    return edge, float(np.interp(edge + after, time, node) - np.interp(edge - before, time, node))

@@ -28,3 +28,30 @@ def test_committed_light_source_is_current():
     prbs.write_source(stream)
     with open(os.path.join(ROOT, "benches", "eye_light.sp")) as committed:
         assert committed.read() == stream.getvalue()
+
+
+def test_settling_square_has_the_pattern_mean_and_period():
+    bits = prbs.settle_bits()
+    period = len(prbs.prbs7())
+    assert len(bits) == prbs.SETTLE_PERIODS * period
+    for start in range(0, len(bits), period):
+        assert bits[start:start + period] == bits[:period]
+    assert sum(bits[:period]) == sum(prbs.prbs7())
+    assert bits[0] == 1 and bits[period - 1] == 0
+
+
+def test_overload_source_holds_both_levels_and_ends_with_the_pattern():
+    points = prbs.pwl_points(prbs.overload_pattern(), prbs.OVERLOAD_LOW, prbs.OVERLOAD_HIGH)
+    currents = {current for _, current in points}
+    assert currents == {prbs.OVERLOAD_LOW, prbs.OVERLOAD_HIGH, points[0][1]}
+    assert abs(points[0][1] - (2e-6 + 400e-6 * 64 / 127)) < 1e-12
+    assert prbs.overload_pattern()[-3 * 127:] == prbs.pattern()
+    times = [time for time, _ in points]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_committed_overload_source_is_current():
+    stream = io.StringIO()
+    prbs.write_overload(stream)
+    with open(os.path.join(ROOT, "benches", "overload_light.sp")) as committed:
+        assert committed.read() == stream.getvalue()

@@ -1,0 +1,18 @@
+receiver eye with prbs7 at 1.25 gb/s, 2 to 402 uA, after the balancing loop settles
+.param imean=12u
+.include benches/fixture.sp
+vsupply vdd 0 {vdd}
+.include benches/logic_idle.sp
+.include benches/overload_light.sp
+
+.control
+save outp outn xdut.xcore.xbalance_hold
+* a 50 ps step limit lets the settling square wave run in large steps, and reads the eye within 1% of a 20 ps limit
+tran 2p 5.391u 3.9u 50p
+let vdiff = v(outp) - v(outn)
+let hold = v(xdut.xcore.xbalance_hold)
+set wr_singlescale
+option numdgt=7
+wrdata overload.txt vdiff hold
+.endc
+.end
