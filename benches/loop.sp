@@ -16,6 +16,8 @@ xbias vdd 0 vbn vbp vcas bias
 cw_tia_p tia_p 0 5f
 cw_tia_n tia_n 0 5f
 cw_vbn vbn 0 10f
+cw_pd_join pd 0 1f
+cw_pdd_join pdd 0 1f
 
 * tia loop opened where RF meets the input
 vtia pd fb dc 0 ac 0
