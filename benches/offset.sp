@@ -5,12 +5,6 @@ vsupply vdd 0 {vdd}
 .include benches/logic_idle.sp
 iphoto 0 light dc 0
 
-* copies of mc's and md's source resistors, read for their value at this corner
-vmc_copy mc_copy 0 0.025
-xmc_copy mc_copy 0 0 sky130_fd_pr__res_high_po w=0.35 l=3.5
-vmd_copy md_copy 0 0.12
-xmd_copy md_copy 0 0 sky130_fd_pr__res_high_po w=0.35 l=22
-
 .control
 * mc's gate against the ota's output range, 0.4 v to vdd - 0.3 v
 op
@@ -24,11 +18,11 @@ let dark = abs(offset_dark_mv)
 set worst = $&dark
 
 * mc must keep conducting in the dark, or the ota rails and the offset is lost
-* read from the drop across each source resistor, since extraction renames the devices
-let mc_dark_ua = (v(vdd) - v(xdut.xcore.xbalance_mc_source)) * (-i(vmc_copy) / 0.025) * 1e6
-let md_dark_ua = (v(vdd) - v(xdut.xcore.xbalance_md_source)) * (-i(vmd_copy) / 0.12) * 1e6
-echo "mc_dark_ua = $&mc_dark_ua"
-echo "md_dark_ua = $&md_dark_ua"
+* read as the drop across each source resistor, since extraction renames the devices
+let mc_drop_dark_mv = (v(vdd) - v(xdut.xcore.xbalance_mc_source)) * 1e3
+let md_drop_dark_mv = (v(vdd) - v(xdut.xcore.xbalance_md_source)) * 1e3
+echo "mc_drop_dark_mv = $&mc_drop_dark_mv"
+echo "md_drop_dark_mv = $&md_drop_dark_mv"
 
 alter iphoto dc = 12u
 op

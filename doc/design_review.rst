@@ -142,7 +142,7 @@ The first transistor cut, which met every row on the schematic, was read as a de
      - At slow and -20 C Md gave 3.3 uA instead of 5 uA, set by DIBL, and about 1.5% of parts would drive Mc to cut-off in the dark.
      - minor
      - Md and its replica are L 0.5 um with 22 kOhm in their sources, and the replica sink is 0.73 of a vbn unit, so Is is 5.6 uA at slow and -20 C.
-     - offset bench, which prints mc_dark_ua and md_dark_ua in each sample (at slow, Mc at least 3.71 uA, Md 5.66 uA on average with one of 40 samples at 4.43 uA); offset row.
+     - offset bench, which prints the dark drops across Mc's and Md's source resistors in each sample, mc_drop_dark_mv and md_drop_dark_mv (at slow, at least 17.1 mV across Mc's, and 139.4 mV on average across Md's with 108.2 mV in the lowest of 40 samples); offset row.
    * - 18
      - The ac bench took the bandwidth at the last falling -3 dB crossing, which overstates a response that dips below -3 dB and recovers.
      - moderate

@@ -70,7 +70,8 @@ The conditions are those of the benches unless a row says otherwise: the photodi
 | Test-mode transimpedance error | dark, sequencer in Icarus, against the 50 MHz value, -20 and 85 C as well | 1.01 % | 1.81 % (slow, 85 C) | at most 5 % | extracted | testmode |
 | Output offset within 5 mV | slow, 40 mismatch samples, dark and 12 uA | | 40 of 40 | at least 95 % | extracted | offset |
 | Output offset, sigma | slow, 40 mismatch samples, 12 uA | | 1.41 mV (mean 0.21 mV) | 3 sigma within 5 mV (project's stretch row, met) | extracted | offset |
-| Standing current Is of Md | slow, 40 samples, dark | | 5.66 uA mean, 4.43 uA lowest | | extracted | offset |
+| Drop across Md's source resistor (22 kOhm) | slow, 40 samples, dark | | 139.4 mV mean, 108.2 mV lowest | | extracted | offset |
+| Drop across Mc's source resistor (4.4 kOhm) | slow, 40 samples, dark | | 32.0 mV mean, 17.1 mV lowest | | extracted | offset |
 | Core transimpedance | tia_p - tia_n at 50 MHz, core alone with its bias from references, three temperatures | 68.6 dBOhm | 67.1 dBOhm (fast, -20 C) | at least 60 dBOhm | extracted | core_ac |
 | Photodiode model bandwidth | alone into 50 Ohm | 0.451 GHz | 0.451 GHz | 0.44 to 0.46 GHz | bench model | pd |
 | Model bandwidth against the transistors | model against the ac bench at the same corner | 1.95 % | 2.35 % (fast) | at most 10 % | model | model |
@@ -155,7 +156,7 @@ Every ramp meets the 2 us limit.
 
 ### Range of the balancing loop
 
-`make record-balance` sweeps the mean photocurrent from the dark to 200 uA in 1 uA steps and records the first mean at which the output offset leaves 5 mV.
+`make record-balance` sweeps the mean photocurrent from the dark to 300 uA in 1 uA steps and records the first mean at which the output offset leaves 5 mV. The same bench runs in CI for the balance_range row. A sweep whose offset stays within 5 mV prints its end, 300 uA, as the range with range_beyond_sweep = 1, since the true range is then larger.
 
 | Corner | Largest mean cancelled | Mc's gate there |
 |---|---|---|
