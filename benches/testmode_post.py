@@ -6,6 +6,8 @@ import measure
 
 CODE_CURRENTS = [0, 5e-6, 10e-6, 15e-6]
 CLOCK_PERIOD = 20e-9
+RELEASE_BEFORE = 5e-9
+RELEASE_AFTER = 10e-9
 LOGIC_PINS = ["freeze", "code0", "code1"]
 
 MIDBAND = """.control
@@ -46,7 +48,7 @@ def midband_deck(text):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    data = measure.read_columns(os.path.join(folder, "testmode.txt"), 3)
+    data = measure.read_columns(os.path.join(folder, "testmode.txt"), 5)
 
     with open(os.path.join(folder, "run.sp")) as stream:
         deck = midband_deck(stream.read())
@@ -60,13 +62,20 @@ def main():
     threshold = data[:, 2].max() / 2
     slope, values, settling = measure.code_slope(data[:, 0], data[:, 1], data[:, 2], threshold,
                                                  CODE_CURRENTS, CLOCK_PERIOD)
+    error = measure.relative_error_pct(slope, midband)
+    steps = measure.code_steps(values, CODE_CURRENTS)
+    release, hold_step = measure.release_step(data[:, 0], data[:, 3], data[:, 4], data[:, 3].max() / 2,
+                                              RELEASE_BEFORE, RELEASE_AFTER)
+
     print("zt_mid_ohm = %.2f" % midband)
     print("zt_code_ohm = %.2f" % slope)
-    print("zt_error_pct = %.4f" % measure.relative_error_pct(slope, midband))
+    print("zt_error_pct = %.4f" % error)
     for code, percent in enumerate(settling):
         print("settling_code%d_pct = %.4f" % (code, abs(percent)))
-    for code, step in enumerate(measure.code_steps(values, CODE_CURRENTS), 1):
+    for code, step in enumerate(steps, 1):
         print("zt_step%d_ohm = %.2f" % (code, step))
+    print("release_us = %.4f" % (release * 1e6))
+    print("hold_step_mv = %.3f" % (hold_step * 1e3))
 
 
 if __name__ == "__main__":

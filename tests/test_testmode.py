@@ -117,3 +117,58 @@ def test_code_steps_follow_a_bending_output():
 def test_code_steps_need_distinct_currents():
     with pytest.raises(measure.MeasurementError):
         measure.code_steps([0.0, 0.01, 0.02, 0.03], [0, 5e-6, 5e-6, 15e-6])
+
+
+def freeze_release(step, edge=100e-9, fall=0.2e-9):
+    time = np.arange(0, 200e-9, 0.5e-9)
+    freeze = np.interp(time, [0, edge - fall / 2, edge + fall / 2, 1], [1.8, 1.8, 0, 0])
+    hold = np.where(time < edge + 1e-9, 0.7, 0.7 + step) + 1e-6 * time
+    return time, freeze, hold
+
+
+@pytest.mark.parametrize("step", [0.012, -0.024])
+def test_release_step_reads_the_hold_jump_with_its_sign(step):
+    time, freeze, hold = freeze_release(step)
+    edge, change = measure.release_step(time, freeze, hold, 0.9, 5e-9, 10e-9)
+    assert edge == pytest.approx(100e-9, abs=1e-12)
+    assert change == pytest.approx(step + 1e-6 * 15e-9, rel=1e-6)
+
+
+def test_release_step_takes_the_last_release():
+    time, freeze, hold = freeze_release(0.012)
+    freeze[(time > 20e-9) & (time < 40e-9)] = 0.0
+    edge, _ = measure.release_step(time, freeze, hold, 0.9, 5e-9, 10e-9)
+    assert edge == pytest.approx(100e-9, abs=1e-12)
+
+
+def test_release_step_fails_without_a_release():
+    time, freeze, hold = freeze_release(0.012)
+    with pytest.raises(measure.MeasurementError):
+        measure.release_step(time, np.full_like(time, 1.8), hold, 0.9, 5e-9, 10e-9)
+
+
+def test_release_step_fails_when_the_run_ends_too_soon():
+    time, freeze, hold = freeze_release(0.012)
+    keep = time < 105e-9
+    with pytest.raises(measure.MeasurementError):
+        measure.release_step(time[keep], freeze[keep], hold[keep], 0.9, 5e-9, 10e-9)
+
+
+def test_testmode_post_fails_on_the_old_three_column_run(tmp_path):
+    from scripts import run_script
+
+    time, output, strobe = staircase(2000.0)
+    np.savetxt(tmp_path / "testmode.txt", np.column_stack([time, output, strobe]))
+    result = run_script("benches/testmode_post.py", tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout
+
+
+def test_window_mean_of_a_ramp_on_an_uneven_grid():
+    time = np.array([0.0, 1.0, 1.5, 4.0, 10.0])
+    signal = 2.0 * time + 1.0
+    assert measure.window_mean(time, signal, 0.5, 6.0) == pytest.approx(2.0 * 3.25 + 1.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_mean(time, signal, 0.5, 11.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.window_mean(time, signal, 3.0, 3.0)
