@@ -11,10 +11,13 @@ def main():
     data = measure.read_columns(os.path.join(folder, "response.txt"), 2)
     frequency, gain = data[:, 0], data[:, 1]
     midband = measure.gain_at(frequency, gain, MIDBAND)
+    bandwidth = measure.bandwidth(frequency, gain, MIDBAND)
+    peaking = measure.peaking_db(frequency, gain, MIDBAND)
+    lowcut = measure.low_cutoff(frequency, gain, MIDBAND)
     print("zt_dbohm = %.4f" % (20 * measure.math.log10(midband)))
-    print("bw_ghz = %.5f" % (measure.bandwidth(frequency, gain, MIDBAND) / 1e9))
-    print("peaking_db = %.4f" % measure.peaking_db(frequency, gain, MIDBAND))
-    print("lowcut_mhz = %.5f" % (measure.low_cutoff(frequency, gain, MIDBAND) / 1e6))
+    print("bw_ghz = %.5f" % (bandwidth / 1e9))
+    print("peaking_db = %.4f" % peaking)
+    print("lowcut_mhz = %.5f" % (lowcut / 1e6))
 
 
 if __name__ == "__main__":

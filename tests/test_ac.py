@@ -80,3 +80,13 @@ def test_garbled_response_fails():
 def test_missing_response_file_fails(tmp_path):
     with pytest.raises(measure.MeasurementError):
         measure.read_columns(str(tmp_path / "response.txt"), 2)
+
+
+def test_post_prints_nothing_when_the_loop_leaves_no_low_cutoff(tmp_path):
+    from scripts import run_script
+
+    flat = np.abs(band_pass(FREQUENCY, low=1e-3))
+    np.savetxt(tmp_path / "response.txt", np.column_stack([FREQUENCY, flat]))
+    result = run_script("benches/ac_post.py", tmp_path)
+    assert result.returncode != 0
+    assert " = " not in result.stdout

@@ -85,3 +85,13 @@ def test_gain_at_reads_one_frequency_of_the_sweep():
     assert measure.gain_at(frequency, gain, 2e8) == pytest.approx(15 / np.sqrt(2), rel=1e-3)
     with pytest.raises(measure.MeasurementError):
         measure.gain_at(frequency, gain, 1e6)
+
+
+def test_failed_margin_names_its_loop():
+    import loop_post
+
+    frequency = np.logspace(3, 9, 241)
+    with pytest.raises(measure.MeasurementError, match="balancing loop"):
+        loop_post.margin("balancing", frequency, np.full(241, 1e-4 + 0j))
+    _, margin = loop_post.margin("tia", frequency, 1000 / (1 + 1j * frequency / 1e3))
+    assert margin == pytest.approx(90.0, abs=0.5)
