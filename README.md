@@ -129,7 +129,7 @@ The project needs `signoff`, the sign-off command of this workplace, which judge
 - `make record-crossed` runs the benches at the crossings that the supply and temperature ranges allow (records/crossed.toml): ss, ff, sf and fs, each at 1.62 and 1.98 V with high and low resistance and capacitance, at -20, 27 and 85 C, and the offset and test mode over mismatch where they are tightest. `make record-crossed-sweeps` (records/crossed_records.toml) runs the start-up ramps, the balancing range and the swing sweep at the same points, and the offset over mismatch at 1.98 V.
 - `make sequencer-bench` runs the sequencer's self-checking testbench and its reset test in Icarus, and prints the failed checks and the outputs left unknown after reset.
 
-Single benches run with `signoff sim signoff/basepeak.toml BENCH --corner typical`, where BENCH is one of pd, ac, noise, loop, startup, eye, offset, testmode and model, and `signoff sim signoff/core.toml core_ac --corner typical` runs the core's own bench. `signoff sim signoff/basepeak.toml sequencer` runs the sequencer's testbenches, and `signoff sim signoff/basepeak.toml flow` (or `make flow`) routes the sequencer and times it in about 2 minutes. Neither has a corner.
+Single benches run with `signoff sim signoff/basepeak.toml BENCH --corner typical`, where BENCH is one of pd, ac, noise, loop, startup, eye, offset, testmode, balance_range, supply, overload and model, and `signoff sim signoff/core.toml core_ac --corner typical` runs the core's own bench. `signoff sim signoff/basepeak.toml sequencer` runs the sequencer's testbenches, and `signoff sim signoff/basepeak.toml flow` (or `make flow`) routes the sequencer and times it in about 2 minutes. Neither has a corner.
 
 | Folder | Contents |
 |---|---|
