@@ -12,11 +12,11 @@ xmref sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2
 * wide and short for a low overdrive, since the outputs sit near 0.1 V at slow
 
 * sinks
-xmsp outp sink_gate vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=15 ad=18.56 as=18.56 pd=132.6 ps=132.6
-xmsn outn sink_gate vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=15 ad=18.56 as=18.56 pd=132.6 ps=132.6
-* 15 times the reference, 0.15 mA each. Less current lifts the outputs by
-* about 13 mV, away from the sinks' saturation edge at slow, low rc and 85 C,
-* where 0.2 mA made the test-mode slope 3.2% high
+xmsp outp sink_gate vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.5 nf=13 ad=16.24 as=16.24 pd=116.0 ps=116.0
+xmsn outn sink_gate vss vss sky130_fd_pr__nfet_01v8 w=104 l=0.5 nf=13 ad=16.24 as=16.24 pd=116.0 ps=116.0
+* 13 times the reference, 0.13 mA each. Less current lifts the outputs away from
+* the sinks' saturation edge at slow and 85 C, where each test code now moves outp
+* 18 mV; 0.15 mA made the test-mode slope 2.4% high there and 0.13 mA 2.1%
 
 * wiring
 cw_outp outp vss 8f
