@@ -8,7 +8,8 @@ vsupply vdd 0 {vdd}
 .control
 save outp outn xdut.xcore.xbalance_hold
 * a 50 ps step limit lets the settling square wave run in large steps, and reads the eye within 1% of a 20 ps limit
-tran 2p 5.391u 3.9u 50p
+* the saved part starts eleven patterns before the judged ones, for the post's drift figures
+tran 2p 4.38u 2.9u 50p
 let vdiff = v(outp) - v(outn)
 let hold = v(xdut.xcore.xbalance_hold)
 set wr_singlescale

@@ -7,10 +7,11 @@ LOW = 2e-6
 HIGH = 22e-6
 EDGE = 80e-12 / 0.6   # 80 ps from 20 to 80 %, taken as a straight ramp
 
-# overload levels, and the square periods that settle the balancing loop first
+# overload levels, and the square periods and patterns that settle the balancing loop first
 OVERLOAD_LOW = 2e-6
 OVERLOAD_HIGH = 402e-6
-SETTLE_PERIODS = 50
+SETTLE_PERIODS = 30
+SETTLE_PATTERNS = 10
 
 
 def prbs7(length=127, seed=0x7F):
@@ -29,9 +30,13 @@ def pattern():
 
 
 def settle_bits():
-    """One square period a pattern long, with the pattern's count of ones, so the mean is the same."""
+    """Square periods a pattern long, with the pattern's count of ones, then whole patterns.
+
+    The square wave brings the loop near its state in large time steps. The clipped zero level
+    makes the loop's settled state depend on the pattern, so patterns finish the settling.
+    """
     ones = sum(prbs7())
-    return ([1] * ones + [0] * (len(prbs7()) - ones)) * SETTLE_PERIODS
+    return ([1] * ones + [0] * (len(prbs7()) - ones)) * SETTLE_PERIODS + prbs7() * SETTLE_PATTERNS
 
 
 def overload_pattern():

@@ -119,11 +119,11 @@ xccp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * range source
 * long channel, so at a 12 uA mean it carries at most 36 uA (slow, -20 C), all taken by its sink,
 * and wide enough for 250 uA with hold near 0.2 V at slow and -20 C
-xmr mr_drain hold mr_source vdd sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+xmr mr_drain hold mr_source vdd sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=28 ad=40.6 as=43.5 pd=288.1 ps=308.7
 * 0.5 to 0.6 kOhm bounds its transconductance near 1 mS
 xrmr vdd mr_source vss sky130_fd_pr__res_high_po w=1.41 l=1.2
-* 80 uA sink, so the range source reaches pd only beyond that and stays off pd and silent at low light
-xbleed mr_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* 100 uA sink, so the range source reaches pd only beyond that and stays off pd and silent at low light
+xbleed mr_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
 * hides the source's large drain from pd, and its gate level stops it conducting from pd into the sink
 xmrc pd vcr mr_drain vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=20.58 ps=30.87
 * copy on pdd, off, for the same junction and overlap

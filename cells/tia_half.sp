@@ -22,4 +22,11 @@ xcl out vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=10
 * out is the top plate, so the bottom plate's substrate capacitance stays off it
 * keep l at 10 um or more, since a shorter one brings the core's vss strap across the vdd riser
 
+* overload clamps across rf
+* minimum lvt diodes, off within 0.3 V of the input; above about 0.5 V they shunt rf, so a
+* 400 uA swing no longer drives the half deep into saturation and the balancing loop centres the eye
+* each adds about 0.3 fF of bridge, which costs some 20 MHz at fast and -20 C
+xclampup out out fb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclampdown fb fb out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .ends tia_half
