@@ -256,9 +256,8 @@ def res_chain(x0, top, device, pitch, longest=11.0):
         with frame(x0 + i * pitch, top - part["l"], 90):
             heads.append(res_high_po(0, 0, part))
     for i in range(count - 1):
-        joint = 0 if i % 2 == 0 else 1
-        (xa, ya), (xb, _) = heads[i][joint], heads[i + 1][joint]
-        box(LI, xa, ya - 1.08, xb, ya + 1.08)
+        y = top - part["l"] - 1.0 if i % 2 == 0 else top + 1.0
+        box(LI, x0 + i * pitch, y - 1.08, x0 + (i + 1) * pitch, y + 1.08)
     return heads[0][1], heads[-1][1]
 
 
@@ -304,12 +303,26 @@ def stack_items(devices, names, gate):
     return items
 
 
-def gate_bar(placed, edge, y):
+# fingers of one device from a source strip, each drain shared by two fingers
+def finger_items(device, lvt=False):
+    drain, gate, source = device["nodes"][:3]
+    items = [("s", source)]
+    for i in range(int(device.get("nf", 1))):
+        items += [("g", gate, device["l"], lvt), ("s", drain if i % 2 == 0 else source)]
+    return items
+
+
+def row_width(items):
+    return sum(item[1] if item[0] == "j" else item[2] if item[0] == "g" or len(item) > 2 else STRIP for item in items)
+
+
+# margin runs the bar past the end gates, which short gates need around their contacts
+def gate_bar(placed, edge, y, margin=0.0):
     gates = [p for p in placed if p["kind"] == "g"]
     for gate in gates:
         box(POLY, gate["x1"], edge, gate["x2"], y)
         cbox(LICON, gate["x"], y, 0.17, 0.17)
-    x1, x2 = gates[0]["x1"], gates[-1]["x2"]
+    x1, x2 = gates[0]["x1"] - margin, gates[-1]["x2"] + margin
     box(POLY, x1, y - 0.165, x2, y + 0.165)
     box(NPC, x1 - 0.1, y - 0.185, x2 + 0.1, y + 0.185)
     hwire(LI, y, x1, x2, 0.17)
@@ -345,7 +358,7 @@ nrow, nrow_end = finger_row(0, 0, finger_n, items, "n", {net: "top" for net in (
 top_n = finger_n
 
 # nmos gate contacts: inputs below, cascode bars above
-bus_pd, bus_pdd = -1.05, -1.75
+bus_pd, bus_pdd = -1.05, -2.45
 for y in (bus_pd, bus_pdd):
     hwire(MET2, y, -0.2, nrow_end + 0.2, 0.4)
 for gate in nrow:
@@ -636,90 +649,200 @@ for net, places in pair_risers.items():
     bus_vias(pair_bus[net], places)
 box(NWELL, pair_x - 0.6, pair_y - 1.5, pair_end + 0.6, pair_top + 0.5)
 
-# balance_gm: md, the replica and mc side by side, gate pads under the drains
+# balance_gm: cascodes on pd and pdd, mirrored about the centre line
+mcc, mdc, mrc, mrcd = gm["xmcc"], gm["xmdc"], gm["xmrc"], gm["xmrcd"]
 mc, md, replica = gm["xmc"], gm["xmd"], gm["xreplica"]
+for one, other in ((mcc, mdc), (mrc, mrcd)):
+    assert (one["w"], one["l"], one["nf"]) == (other["w"], other["l"], other["nf"]) and one["nf"] % 2 == 0
+assert md["nf"] == replica["nf"] == 1 and md["w"] == replica["w"]
 hold, md_gate, dummy_gate = mc["nodes"][1], md["nodes"][1], replica["nodes"][1]
-assert md["w"] == mc["w"] == replica["w"]
-row_top = -3.4
-row_bottom = row_top - mc["w"]
-pad_y = row_bottom - 0.385
-jog_y = row_top + 0.95
-sources, pads = {}, {}
-row_start = 11.0
-x0 = row_start
-# each source sits over its resistor's source head, and each vdd head keeps clear of the gate columns
-for device, flip, step in ((md, False, 1.8), (replica, True, 0.9), (mc, True, 0.0)):
-    drain, gate, source = device["nodes"][:3]
-    order = [("s", drain), ("g", gate, device["l"], False), ("s", source)]
-    placed, row_end = finger_row(x0, row_bottom, device["w"], order[::-1] if flip else order, "p")
-    strips = {p["net"]: p["x"] for p in placed if p["kind"] == "s"}
-    poly = placed[1]
-    box(POLY, poly["x1"], row_bottom - 0.55, poly["x2"], row_top + 0.13)
-    box(POLY, min(poly["x1"], strips[drain] - 0.135), pad_y - 0.165, max(poly["x2"], strips[drain] + 0.135), pad_y + 0.165)
-    cbox(LICON, strips[drain], pad_y, 0.17, 0.17)
-    cbox(NPC, strips[drain], pad_y, 0.37, 0.37)
-    mcon(strips[drain], pad_y)
-    pads[gate] = (strips[drain], pad_y)
-    sources[source] = strips[source]
-    x0 = (strips[source] if not flip else strips[drain]) + step
-    if drain in ("pd", "pdd"):
-        # the input gate risers of the tia leave a free column in the middle of each unit
-        bus = bus_pd if drain == "pd" else bus_pdd
-        column = min((g["x"] for g in nrow if g["kind"] == "s" and g["net"].startswith("tia")), key=lambda x: abs(x - strips[drain]))
-        vwire(MET1, strips[drain], row_bottom + 0.2, jog_y)
-        hwire(MET1, jog_y, strips[drain], column)
-        vwire(MET1, column, jog_y, bus)
-        via1(column, bus)
-    else:
-        vwire(MET1, strips[drain], pad_y, row_bottom + 0.2)
-box(NWELL, row_start - 0.6, row_bottom - 0.3, row_end + 0.4, row_top + 0.85)
-box(TAP, row_start - 0.3, row_top + 0.3, row_end + 0.1, row_top + 0.6)
-box(NSDM, row_start - 0.425, row_top + 0.175, row_end + 0.225, row_top + 0.725)
-first, _, count, _ = cuts(LICON, row_start - 0.18, row_top + 0.365, row_end - 0.02, row_top + 0.535, 0.17, 0.17)
-hwire(LI, row_top + 0.45, first - 0.165, first + (count - 1) * 0.34 + 0.165, 0.17)
-# the well tap drops to vdd between md and the replica, beside md's vdd resistor head
-tap_drop = sources[md["nodes"][2]] + 0.6
-mcon(tap_drop, row_top + 0.45)
+vcp, vcr = mcc["nodes"][1], mrc["nodes"][1]
+mc_drain, md_drain, mr_drain = mcc["nodes"][2], mdc["nodes"][2], mrc["nodes"][2]
+row_top = -3.55
+collect_y = row_top + 0.35
+drain_y, vcr_y, source_y, vcp_y, dummy_y = -8.4, -8.95, -9.5, -10.05, -10.6
+md_gate_y = source_y
 
-# their source resistors below, then the md gate filter
-res_top = -8.6
-body_y = res_top - 2.08
-vdd_y = -7.1
-for name, device_name, source_left in (("xrmd", "xmd", True), ("xrreplica", "xreplica", False), ("xrmc", "xmc", False)):
+
+def strips(placed, net):
+    return [p["x"] for p in placed if p["kind"] == "s" and p["net"] == net]
+
+
+width_r, width_c = row_width(finger_items(mrc)), row_width(finger_items(mcc))
+cascode_x = {"xmrc": centre - 0.7 - width_r, "xmcc": centre - 1.9 - width_r - width_c}
+cascode_x["xmrcd"] = 2 * centre - cascode_x["xmrc"] - width_r
+cascode_x["xmdc"] = 2 * centre - cascode_x["xmcc"] - width_c
+rows, bottoms = {}, {}
+for name, x0 in cascode_x.items():
     device = gm[name]
-    source = gm[device_name]["nodes"][2]
-    x0 = sources[source] - (0.0 if source_left else 0.6)
-    left, right = res_chain(x0, body_y, device, 0.6)
-    source_end, vdd_end = (left, right) if source_left else (right, left)
-    vwire(MET1, source_end[0], source_end[1], row_bottom + 0.2)
-    vwire(MET1, vdd_end[0], vdd_end[1], vdd_y)
-    via1(vdd_end[0], vdd_y)
-vwire(MET1, tap_drop, row_top + 0.45, vdd_y)
-via1(tap_drop, vdd_y)
-vdd_join = row_start - 0.5
-via1(vdd_join, vdd_y)
-hwire(MET2, vdd_y, vdd_join, sources[mc["nodes"][2]] - 0.44, 0.32)
+    finger = device["w"] / device["nf"]
+    bottoms[name] = row_top - finger
+    rows[name], _ = finger_row(x0, bottoms[name], finger, finger_items(device), "p")
+    end_caps(rows[name], bottoms[name], finger, bottom=False)
 
-rfilter = gm["xrfilter"]
-count_f = segments(rfilter["l"], 15.0)
-filter_left = row_start - 0.6 * count_f
-far_end, near_end = res_chain(filter_left, body_y, rfilter, 0.6, 15.0)
-bank_bottom = body_y - max(rfilter["l"] / count_f, 11.0) - 2.08
+# drains gathered above the row, one riser each to pd and pdd
+for net, bus, names in (("pd", bus_pd, ("xmcc", "xmrc")), ("pdd", bus_pdd, ("xmdc", "xmrcd"))):
+    drains = sorted(x for name in names for x in strips(rows[name], net))
+    for x in drains:
+        vwire(MET1, x, row_top - 0.2, collect_y)
+    hwire(MET1, collect_y, drains[0] - 0.13, drains[-1] + 0.13)
+    riser = min(drains, key=lambda x: abs(x - centre))
+    vwire(MET1, riser, collect_y, bus)
+    via1(riser, bus)
+
+# gates: one vcr bar under both range cascodes, vcp joined below the row
+bar_r = bottoms["xmrc"] - 0.385
+gate_bar(rows["xmrc"] + rows["xmrcd"], bottoms["xmrc"], bar_r, 0.1)
+mcon(centre, bar_r)
+via1(centre, vcr_y)
+vwire(MET1, centre, vcr_y, bar_r)
+drops = []
+for name in ("xmcc", "xmdc"):
+    bar = bottoms[name] - 0.385
+    gate_bar(rows[name], bottoms[name], bar, 0.1)
+    x = strips(rows[name], gm[name]["nodes"][0])[0]
+    mcon(x, bar)
+    vwire(MET1, x, vcp_y, bar)
+    drops.append(x)
+hwire(MET1, vcp_y, drops[0] - 0.13, drops[1] + 0.13)
+via1(drops[1], vcp_y)
+
+# cascode sources, the range side's and the dummy copy's down over the range source
+for name, y in (("xmcc", drain_y), ("xmdc", drain_y), ("xmrc", source_y), ("xmrcd", source_y)):
+    xs = strips(rows[name], gm[name]["nodes"][2])
+    for x in xs:
+        vwire(MET1, x, bottoms[name] + 0.2, y)
+        if name != "xmrcd":
+            via1(x, y)
+    if name == "xmrc":
+        hwire(MET2, y, xs[0] - 0.16, xs[-1] + 0.16, 0.32)
+    elif name == "xmrcd":
+        hwire(MET1, y, xs[0] - 0.13, xs[-1] + 0.13)
+mr_spine = strips(rows["xmrc"], mr_drain)[1]
+vss_spine = strips(rows["xmrcd"], "vss")[1]
+via1(vss_spine, source_y)
+
+# mc beside its cascode
+finger_c = mc["w"] / mc["nf"]
+mc_x = cascode_x["xmcc"] - 0.6 - row_width(finger_items(mc))
+mc_bottom = row_top - finger_c
+mc_row, _ = finger_row(mc_x, mc_bottom, finger_c, finger_items(mc), "p")
+end_caps(mc_row, mc_bottom, finger_c, bottom=False)
+mc_bar = mc_bottom - 0.385
+gate_bar(mc_row, mc_bottom, mc_bar, 0.1)
+mc_drain_x = strips(mc_row, mc_drain)[0]
+via1(mc_drain_x, drain_y)
+hwire(MET2, drain_y, mc_drain_x - 0.16, strips(rows["xmcc"], mc_drain)[-1] + 0.16, 0.32)
+mc_sources = strips(mc_row, mc["nodes"][2])
+source_join = mc_bar - 0.45
+for x in mc_sources:
+    vwire(MET1, x, mc_bottom + 0.2, source_join)
+hwire(MET1, source_join, mc_sources[0] - 0.13, mc_sources[-1] + 0.13)
+
+# md and the replica beside md's cascode, gate contacts under the gates
+md_x = cascode_x["xmdc"] + width_c + 0.6
+md_bottom = row_top - md["w"]
+md_row, md_end = finger_row(md_x, md_bottom, md["w"], finger_items(md)[::-1], "p")
+rep_row, rep_end = finger_row(md_end + 0.6, md_bottom, replica["w"], finger_items(replica)[::-1], "p")
+pad_y = md_bottom - 0.385
+for placed in (md_row, rep_row):
+    end_caps(placed, md_bottom, md["w"], bottom=False)
+    gate = placed[1]
+    box(POLY, gate["x1"], pad_y - 0.165, gate["x2"], md_bottom)
+    poly_contact(gate["x"], pad_y)
+    mcon(gate["x"], pad_y)
+md_pad, rep_pad = md_row[1]["x"], rep_row[1]["x"]
+md_drain_x, md_source_x = md_row[0]["x"], md_row[2]["x"]
+rep_drain_x, rep_source_x = rep_row[0]["x"], rep_row[2]["x"]
+vwire(MET1, md_drain_x, drain_y, md_bottom + 0.2)
+via1(md_drain_x, drain_y)
+hwire(MET2, drain_y, strips(rows["xmdc"], md_drain)[0] - 0.16, md_drain_x + 0.16, 0.32)
+vwire(MET1, md_pad, md_gate_y, pad_y)
+via1(md_pad, md_gate_y)
+vwire(MET1, rep_drain_x, dummy_y, md_bottom + 0.2)
+hwire(MET1, pad_y, rep_drain_x, rep_pad)
+via1(rep_drain_x, dummy_y)
+box(NWELL, mc_x - 0.4, mc_bottom - 0.3, rep_end + 0.4, row_top + 0.3)
+box(PSDM, mc_x - 0.125, mc_bottom - 0.125, rep_end + 0.125, row_top + 0.125)
+
+# balance_gm: range source on its side under the cascodes, gate bar on the left
+mr = gm["xmr"]
+finger_m = mr["w"] / mr["nf"]
+items_m = finger_items(mr)
+mr_top = -10.95
+mr_bottom = mr_top - row_width(items_m)
+mr_right = centre + finger_m / 2
+with frame(mr_right, mr_bottom, 90):
+    placed_m, _ = finger_row(0, 0, finger_m, items_m, "p")
+    end_caps(placed_m, 0, finger_m, top=False)
+    gate_bar(placed_m, finger_m, finger_m + 0.385, 0.1)
+    mr_strips = [(world(p["x"], 0)[1], p["net"]) for p in placed_m if p["kind"] == "s"]
+mr_bar = mr_right - finger_m - 0.385
+mr_source_x = mr_right - 1.6
+for y, net in mr_strips:
+    via1(mr_spine if net == mr_drain else mr_source_x, y)
+vwire(MET2, mr_spine, mr_strips[1][0], source_y, 0.32)
+vwire(MET2, mr_source_x, mr_strips[0][0], mr_strips[-1][0], 0.32)
+tap_strip(mr_right + 0.4, mr_bottom + 0.4, mr_right + 0.8, mr_top - 0.4, "n")
+box(NWELL, mr_bar - 0.2, mr_bottom - 0.3, mr_right + 1.0, mc_bottom - 0.2)
+
+# hold reaches mc and the range source through li, and leaves in met3
+hwire(LI, mc_bar, mc_row[1]["x1"], mr_bar + 0.085, 0.17)
+vwire(LI, mr_bar, mr_top - 0.5, mc_bar + 0.085, 0.17)
+hold_tap = (mr_bar, vcp_y - 0.7)
+mcon(*hold_tap)
+via1(*hold_tap)
+via2(*hold_tap)
+
+# mc's degeneration under mc
+rmc = gm["xrmc"]
+rmc_top = -12.8
+source_head, rmc_vdd = res_chain(mc_sources[0], rmc_top, rmc, 0.6)
 for layer, margin in ((RPM, 0.2), (PSDM, 0.2), (NPC, 0.095)):
-    box(layer, filter_left - 0.175 - margin, bank_bottom - margin, sources[mc["nodes"][2]] + 0.175 + margin, res_top + margin)
+    box(layer, mc_sources[0] - 0.175 - margin, rmc_top - rmc["l"] / 2 - 2.08 - margin, rmc_vdd[0] + 0.175 + margin, rmc_top + 2.08 + margin)
+vwire(MET1, source_head[0], source_head[1], source_join)
 
-md_gate_y = -7.7
-dummy_y = -8.2
-vwire(MET1, near_end[0], near_end[1], md_gate_y)
-via1(near_end[0], md_gate_y)
-hwire(MET2, md_gate_y, near_end[0], pads[md_gate][0], 0.32)
-via1(pads[md_gate][0], md_gate_y)
-vwire(MET1, pads[md_gate][0], md_gate_y, pad_y)
-vwire(MET1, far_end[0], far_end[1], dummy_y)
-via1(far_end[0], dummy_y)
-hwire(MET2, dummy_y, far_end[0], pads[dummy_gate][0] + 0.16, 0.32)
-via1(pads[dummy_gate][0], dummy_y)
-vwire(MET1, pads[dummy_gate][0], dummy_y, pad_y)
+# bleed sink beside the range source, drains joined to the range source's drain spine
+bleed = gm["xbleed"]
+finger_b = bleed["w"] / bleed["nf"]
+items_b = finger_items(bleed)
+bleed_right = mr_bar - 0.2 - 0.34 - 0.3
+with frame(bleed_right, mr_bottom, 90):
+    placed_b, _ = finger_row(0, 0, finger_b, items_b, "n")
+    end_caps(placed_b, 0, finger_b, top=False)
+    gate_bar(placed_b, finger_b, finger_b + 0.385)
+    bleed_strips = [(world(p["x"], 0)[1], p["net"]) for p in placed_b if p["kind"] == "s"]
+bleed_bar = bleed_right - finger_b - 0.385
+bleed_drain_x, bleed_vss_x = bleed_right - 0.7, bleed_right - finger_b + 0.7
+for y, net in bleed_strips:
+    via1(bleed_drain_x if net == mr_drain else bleed_vss_x, y)
+bleed_top = mr_bottom + row_width(items_b)
+junction_y = min((y for y, net in mr_strips if net == mr_drain and y > bleed_top), key=lambda y: y - bleed_top)
+vwire(MET2, bleed_drain_x, bleed_strips[1][0], junction_y, 0.32)
+hwire(MET2, junction_y, bleed_drain_x - 0.16, mr_spine, 0.32)
+bleed_tap = bleed_bar - 0.65
+tap_strip(bleed_tap - 0.2, mr_bottom, bleed_tap + 0.2, bleed_top, "p")
+
+# md, replica and range source resistors, vdd heads on one line
+rmd, rreplica, rmr = gm["xrmd"], gm["xrreplica"], gm["xrmr"]
+bank_top = -13.8
+md_head, md_vdd = res_chain(md_source_x, bank_top, rmd, 0.6)
+rep_head, rep_vdd = res_chain(rep_source_x, bank_top, rreplica, 0.6)
+vwire(MET1, md_source_x, md_head[1], md_bottom + 0.2)
+vwire(MET1, rep_source_x, rep_head[1], md_bottom + 0.2)
+rmr_x = rep_source_x + 2.0
+rmr_source, rmr_vdd = res_chain(rmr_x, bank_top - 0.2, rmr, rmr["w"] + 0.9)
+bank_right = rmr_vdd[0] + rmr["w"] / 2
+bank_bottom = bank_top - max(rmd["l"], rreplica["l"]) / 2 - 2.08
+for layer, margin in ((RPM, 0.2), (PSDM, 0.2), (NPC, 0.095)):
+    box(layer, md_source_x - 0.175 - margin, bank_bottom - margin, bank_right + margin, bank_top + 2.08 + margin)
+vdd_bank_y = md_vdd[1]
+for x in (mr_right + 0.6, md_vdd[0], rep_vdd[0], rmr_vdd[0]):
+    via1(x, vdd_bank_y)
+hwire(MET2, vdd_bank_y, mr_right + 0.44, rmr_vdd[0] + 0.16, 0.32)
+mr_source_y = vdd_bank_y - 0.75
+via1(rmr_source[0], mr_source_y)
+hwire(MET2, mr_source_y, mr_source_x - 0.16, rmr_source[0] + 0.16, 0.32)
 
 # balance_gm: replica sink, one vbn copy over the others in parallel
 replica_sinks = sorted(n for n in gm if n.startswith("xreplicasink"))
@@ -730,7 +853,7 @@ items = [("s", dummy_gate), ("g", vbn, gm[sinks_r[0]]["l"], False), ("s", foot)]
 for i, name in enumerate(parallel):
     items += [("g", vbn, gm[name]["l"], False), ("s", "vss" if i % 2 == 0 else foot)]
 finger_r = gm[sinks_r[0]]["w"]
-rep_x, rep_top = 18.2, -9.6
+rep_x, rep_top = 28.0, -18.6
 rep_bottom = rep_top - finger_r
 rep, rep_end = finger_row(rep_x, rep_bottom, finger_r, items, "n")
 end_caps(rep, rep_bottom, finger_r, bottom=False)
@@ -742,9 +865,9 @@ for x in feet:
     vwire(MET1, x, rep_top - 0.2, foot_y)
     via1(x, foot_y)
 hwire(MET2, foot_y, feet[0] - 0.16, feet[-1] + 0.16, 0.32)
-vwire(MET1, rep[0]["x"], rep_top - 0.2, dummy_y)
-via1(rep[0]["x"], dummy_y)
-hwire(MET2, dummy_y, pads[dummy_gate][0], rep[0]["x"] + 0.16, 0.32)
+vwire(MET1, rep[0]["x"], rep_top - 0.2, foot_y)
+via1(rep[0]["x"], foot_y)
+vwire(MET2, rep[0]["x"], foot_y, dummy_y, 0.32)
 vss_low = rep_bottom - 0.85
 for x in rep_vss:
     vwire(MET1, x, vss_low, rep_bottom + 0.2)
@@ -757,8 +880,8 @@ inv_n, inv_p = gm["xfreezen"], gm["xfreezep"]
 del_n, del_p = gm["xdelayn"], gm["xdelayp"]
 sw_n, sw_p = gm["xswitchn"], gm["xswitchp"]
 freeze, freeze_b, freeze_d = inv_n["nodes"][1], inv_n["nodes"][0], del_n["nodes"][0]
-logic_x = 18.3
-p_bottom, n_top = -16.9, -18.9
+logic_x = rep_end + 2.1
+p_bottom, n_top = -21.0, -23.0
 inverters = [("s", freeze_b), ("g", freeze, inv_n["l"], False), ("s", "vdd", 0.8), ("g", freeze_b, del_n["l"], False), ("s", freeze_d)]
 p_inv, p_end = finger_row(logic_x, p_bottom, inv_p["w"], inverters, "p")
 inverters[2] = ("s", "vss", 0.8)
@@ -797,31 +920,167 @@ tap_strip(logic_x - 0.2, freeze_b_y - 0.85, sw_end + 0.2, freeze_b_y - 0.45, "p"
 logic_vss = freeze_b_y - 0.65
 vwire(MET1, n_inv[2]["x"], logic_vss, n_bottom + 0.2)
 
-# hold and filter capacitors, their bottom plates on vdd
-ch, cf = gm["xch"], gm["xcfilter"]
-cap_bottom = -26.6
-cf_x = 14.5 - cf["w"]
-ch_x = 18.4
-plate_row = cap_bottom - 0.27
-cap_mim(cf_x, cap_bottom, cf, "bottom")
-cap_mim(ch_x, cap_bottom, ch, "bottom")
-hwire(MET2, plate_row, -2.56, ch_x + ch["w"] + 0.14, 0.37)
-hold_island = (pads[hold][0], -7.65)
-hwire(MET4, hold_island[1], hold_island[0], ch_x + 0.5, 0.6)
-via3(*hold_island)
-via2(*hold_island)
-cbox(MET3, *hold_island, 0.5, 0.5)
-via1(*hold_island)
-vwire(MET1, hold_island[0], hold_island[1], pad_y)
-mim_tab(near_end[0] + 0.4, md_gate_y, cap_bottom + cf["l"] - 0.3)
+# md gate filter in the right column, its ends at the bottom, under its capacitor
+rfilter, cf = gm["xrfilter"], gm["xcfilter"]
+count_f = segments(rfilter["l"], 15.0)
+filter_right = sink_right + 3.5
+filter_body = -22.0
+with frame(filter_right, filter_body, 180):
+    dummy_end, gate_end = res_chain(0, 0, rfilter, 0.6, 15.0)
+filter_left = filter_right - 0.6 * (count_f - 1)
+filter_top = filter_body + rfilter["l"] / count_f + 2.08
+for layer, margin in ((RPM, 0.2), (PSDM, 0.2), (NPC, 0.095)):
+    box(layer, filter_left - 0.175 - margin, filter_body - 2.08 - margin, filter_right + 0.175 + margin, filter_top + margin)
+cf_x = filter_right + 0.6 - cf["w"]
+cf_y = filter_body - 2.08 + 2.0 + 0.6
+cap_mim(cf_x, cf_y, cf)
+cf_row = cf_y + cf["l"] + 0.27
+gate_drop = filter_left - 0.5
+vwire(MET1, gate_drop, gate_end[1], md_gate_y)
+via1(gate_drop, md_gate_y)
+hwire(MET1, gate_end[1], gate_drop, gate_end[0])
+dummy_drop = filter_right + 0.45
+vwire(MET2, dummy_drop, dummy_end[1], dummy_y, 0.32)
+via1(dummy_drop, dummy_end[1])
+hwire(MET1, dummy_end[1], dummy_end[0], dummy_drop)
+hwire(MET2, md_gate_y, md_pad, gate_drop + 0.16, 0.32)
+hwire(MET2, dummy_y, rep_drain_x, dummy_drop + 0.16, 0.32)
+cf_tab = cf_x - 1.7
+hwire(MET4, md_gate_y, cf_tab, cf_x + 0.5, 0.6)
+via3(cf_tab, md_gate_y)
+via2(cf_tab, md_gate_y)
+cbox(MET3, cf_tab, md_gate_y, 0.5, 0.5)
 
-# hold and out to the switches
-hold_x = 17.2
-hwire(MET2, hold_island[1], hold_island[0], hold_x + 0.16, 0.32)
-via1(hold_x, hold_island[1])
+# balance_gm: hold capacitance in the far column, the mos gate under the mim
+ch, chmos = gm["xch"], gm["xchmos"]
+assert chmos["nf"] % 2 == 0
+finger_h = chmos["w"] / chmos["nf"]
+items_h = [("s", "vdd")]
+for i in range(int(chmos["nf"]) // 2):
+    items_h += [("g", hold, chmos["l"], False), ("s", "vdd")]
+length_h = row_width(items_h)
+far_x = sink_right + 8.3
+chmos_bottom = -29.0
+gap_h = 1.4
+columns_h = [far_x + finger_h, far_x + 2 * finger_h + gap_h]
+for x in columns_h:
+    with frame(x, chmos_bottom, 90):
+        placed_h, _ = finger_row(0, 0, finger_h, items_h, "p")
+        strips_h = [world(p["x"], 0)[1] for p in placed_h if p["kind"] == "s"]
+        gates_h = [(world(p["x1"], 0)[1], world(p["x2"], 0)[1]) for p in placed_h if p["kind"] == "g"]
+for y1, y2 in gates_h:
+    box(POLY, far_x - 0.13, y1, columns_h[1] + 0.13, y2)
+gap_x = far_x + finger_h + gap_h / 2
+box(NPC, gap_x - 0.4, gates_h[0][0], gap_x + 0.4, gates_h[-1][1])
+for y1, y2 in gates_h:
+    cuts(LICON, gap_x - 0.085, y1 + 0.2, gap_x + 0.085, y2 - 0.2, 0.17, 0.17)
+    vwire(LI, gap_x, y1 + 0.12, y2 - 0.12, 0.17)
+    mcon(gap_x, (y1 + y2) / 2)
+    via1(gap_x, (y1 + y2) / 2)
+tap_h = (far_x - 0.7, columns_h[1] + 0.7)
+for x in tap_h:
+    tap_strip(x - 0.2, chmos_bottom, x + 0.2, chmos_bottom + length_h, "n")
+for y in strips_h:
+    hwire(MET1, y, tap_h[0], tap_h[1])
+chmos_top = chmos_bottom + length_h
+box(NWELL, tap_h[0] - 0.4, chmos_bottom - 0.3, tap_h[1] + 0.4, chmos_top + 0.3)
+ch_x = gap_x - ch["w"] / 2
+ch_y = (chmos_bottom + chmos_top) / 2 - ch["l"] / 2
+cap_mim(ch_x, ch_y, ch, "bottom")
+for x in tap_h:
+    via1(x, ch_y - 0.27)
+hold_island = (gap_x, chmos_top - 1.7)
+vwire(MET2, gap_x, (gates_h[0][0] + gates_h[0][1]) / 2, hold_island[1], 0.32)
+mim_tab(*hold_island, ch_y + ch["l"] - 0.3)
+
+# balance_gm: cascode gate biases in one row over shared tracks, capacitors above
+rcp, mcp, mcpsink = gm["xrcp"], gm["xmcp"], gm["xmcpsink"]
+repsource, repinput, shift, shiftsink = gm["xrepsource"], gm["xrepinput"], gm["xshift"], gm["xshiftsink"]
+vcp_top, vrep, vbp = mcp["nodes"][2], repsource["nodes"][0], repsource["nodes"][1]
+track_names = [vcp, vbn, vcr, "vss", "vdd", vbp, vrep, vcp_top]
+track_y = {net: chmos_top + 1.8 + 0.6 * i for i, net in enumerate(track_names)}
+bias_y = track_y[vcp_top] + 1.8
+pad_b = bias_y - 0.385
+links = []
+
+
+# short gates are contacted on a bar beside the diffusion, longer ones under each gate
+def bias_device(x0, device, kind, lvt=False):
+    finger = device["w"] / device["nf"]
+    placed, end = finger_row(x0, bias_y, finger, finger_items(device, lvt), kind)
+    end_caps(placed, bias_y, finger, bottom=False)
+    for strip in placed:
+        if strip["kind"] == "s":
+            links.append((strip["x"], strip["net"], bias_y + 0.2))
+    gates = [p for p in placed if p["kind"] == "g"]
+    if gates[0]["x2"] - gates[0]["x1"] >= 0.5:
+        for gate in gates:
+            box(POLY, gate["x1"], pad_b, gate["x2"], bias_y)
+            poly_contact(gate["x"], pad_b)
+            mcon(gate["x"], pad_b)
+            links.append((gate["x"], gate["net"], pad_b))
+    else:
+        x1, x2 = gate_bar(placed, bias_y, pad_b, 0.1)
+        contact = end + 0.35 if kind == "n" else x0 - 0.35
+        hwire(LI, pad_b, min(x1, contact), max(x2, contact), 0.17)
+        mcon(contact, pad_b)
+        links.append((contact, gates[0]["net"], pad_b))
+    return placed, end
+
+
+x = far_x + 0.2
+tap_strip(x - 0.2, bias_y, x + 0.2, bias_y + 4.0, "p")
+links.append((x, "vss", bias_y + 0.6))
+_, x = bias_device(x + 0.6, mcpsink, "n")
+_, x = bias_device(x + 0.8, repinput, "n", lvt=True)
+_, x = bias_device(x + 0.9, shiftsink, "n")
+well_a = x + 0.4
+tap_strip(well_a + 0.6, bias_y, well_a + 1.0, bias_y + 4.0, "n")
+links.append((well_a + 0.8, "vdd", bias_y + 0.6))
+_, x = bias_device(well_a + 1.5, repsource, "p")
+_, x = bias_device(x + 0.8, mcp, "p")
+box(NWELL, well_a, pad_b - 0.3, x + 0.3, bias_y + repsource["w"] + 0.3)
+well_b = x + 0.3 + 1.4
+_, x = bias_device(well_b + 1.0, shift, "p")
+tap_strip(x + 0.4, bias_y, x + 0.8, bias_y + 4.0, "n")
+links.append((x + 0.6, vrep, bias_y + 0.6))
+box(NWELL, well_b, pad_b - 0.3, x + 1.1, bias_y + shift["w"] / shift["nf"] + 0.3)
+rcp_x = x + 2.0
+with frame(rcp_x + 0.6 * (segments(rcp["l"], 11.0) - 1), bias_y + 2.08, 180):
+    rcp_ends = res_chain(0, 0, rcp, 0.6)
+    for layer, margin in ((RPM, 0.2), (PSDM, 0.2), (NPC, 0.095)):
+        box(layer, -0.175 - margin, -rcp["l"] / segments(rcp["l"], 11.0) - 2.08 - margin, 0.6 * (segments(rcp["l"], 11.0) - 1) + 0.175 + margin, 2.08 + margin)
+for (hx, hy), net in zip(rcp_ends, ("vdd", vcp_top)):
+    links.append((hx, net, hy))
+bias_right = rcp_x + 0.6 * (segments(rcp["l"], 11.0) - 1) + 0.6
+
+for x, net, y in links:
+    vwire(MET1, x, track_y[net], y)
+    via1(x, track_y[net])
+for net in track_names:
+    xs = [x for x, name, _ in links if name == net]
+    hwire(MET2, track_y[net], min(xs) - 0.16, max(xs) + 0.16, 0.32)
+
+cp_x = far_x
+ccp, ccr = gm["xccp"], gm["xccr"]
+cap_y = bias_y + 1.2
+cap_mim(cp_x, cap_y, ccp)
+cap_mim(cp_x + ccp["w"] + 1.6, cap_y, ccr)
+
+ring_right, ring_top = sink_right + 4.2, mim_top + 0.27
+
+# hold: mc and the range source, the switch and the hold capacitance on one met3 line
+hold_x = logic_x - 1.0
 hold_y = n_top + 0.55
-vwire(MET1, hold_x, hold_y, hold_island[1])
-via1(hold_x, hold_y)
+hold_run = hold_tap[1]
+hold_turn = cf_tab - 1.1
+hold_top = hold_island[1]
+hwire(MET3, hold_run, hold_tap[0] - 0.2, hold_turn + 0.2, 0.4)
+vwire(MET3, hold_turn, hold_run, hold_top, 0.4)
+hwire(MET3, hold_top, hold_turn - 0.2, gap_x, 0.4)
+cbox(MET3, *hold_tap, 0.4, 0.4)
+via2(hold_x, hold_y)
+vwire(MET3, hold_x, hold_y, hold_run, 0.4)
 hwire(MET2, hold_y, hold_x, p_sw[2]["x"] + 0.16, 0.32)
 via1(p_sw[2]["x"], hold_y)
 out_y = p_bottom - 0.5
@@ -853,32 +1112,98 @@ via1(channel_mirror, mirror_y)
 vwire(MET1, channel_mirror, cas_y + 1.0, mirror_y)
 hwire(MET1, cas_y + 1.0, channel_mirror, cas_pins["a_mirror"][0])
 
+# cascode gates and vbn out to the bias row
+vcp_column, vbn_column, vcr_column = far_x - 1.6, far_x - 2.1, far_x - 2.6
+hwire(MET2, vcr_y, centre - 0.16, vcr_column + 0.16, 0.32)
+vwire(MET2, vcr_column, vcr_y, track_y[vcr], 0.32)
+hwire(MET2, vcp_y, drops[1] - 0.16, vcp_column + 0.16, 0.32)
+vwire(MET2, vcp_column, vcp_y, track_y[vcp], 0.32)
+vbn_y = -31.05
+vbn_rise = cf_row - 0.8
+hwire(MET2, vbn_y, bleed_bar - 0.16, vbn_column + 0.16, 0.32)
+vwire(LI, bleed_bar, vbn_y, mr_bottom + 0.5, 0.17)
+mcon(bleed_bar, vbn_y)
+via1(bleed_bar, vbn_y)
+vwire(MET1, vbn_pad[0], vbn_y, vbn_pad[1])
+via1(vbn_pad[0], vbn_y)
+vwire(MET1, vbn_column, vbn_y, vbn_rise)
+via1(vbn_column, vbn_y)
+via1(vbn_column, vbn_rise)
+vwire(MET2, vbn_column, vbn_rise, track_y[vbn], 0.32)
+for net, x in ((vcr, vcr_column), (vcp, vcp_column), (vbn, vbn_column)):
+    via1(x, track_y[net])
+    hwire(MET2, track_y[net], x - 0.16, min(p for p, name, _ in links if name == net), 0.32)
+for tab, net in ((cp_x + ccp["w"] - 3.0, vcp), (cp_x + ccp["w"] + 1.6 + 2.0, vcr)):
+    mim_tab(tab, track_y[net], cap_y + 0.3)
+
 # supplies
+vdd_y = vbn_y + 0.65
 left_vdd = x0_p - 2.0
+column_vdd = sw_end + 0.75
 hwire(MET1, vdd_p, left_vdd - 0.13, x0_p - 1.0, 0.5)
 vwire(MET1, left_vdd, vdd_y, vdd_p)
-hwire(MET1, vdd_y, left_vdd, vdd_join)
-vwire(MET1, left_vdd, plate_row, vdd_y)
-via1(left_vdd, plate_row)
+via1(left_vdd, vdd_y)
+hwire(MET2, vdd_y, left_vdd - 0.16, column_vdd + 0.16, 0.32)
+hwire(MET1, logic_vdd, sw_end, column_vdd, 0.4)
+vwire(MET1, column_vdd, vdd_y, logic_vdd)
+via1(column_vdd, vdd_y)
+vwire(MET1, mr_right + 0.6, vdd_y, mr_top - 0.4)
+via1(mr_right + 0.6, vdd_y)
+via1(rmc_vdd[0], rmc_vdd[1])
+via1(left_vdd, rmc_vdd[1])
+hwire(MET2, rmc_vdd[1], left_vdd - 0.16, rmc_vdd[0] + 0.16, 0.32)
 hwire(MET1, vdd_p, prow_end + 0.3, stack_x - 1.1, 0.5)
 via1(stack_x - 1.1, vdd_p)
 vwire(MET2, stack_x - 1.1, vdd_p, finger_s + 0.6 + stack_y, 0.4)
-column_vdd = sw_end + 0.75
-hwire(MET1, logic_vdd, sw_end, column_vdd, 0.4)
-vwire(MET1, column_vdd, plate_row, logic_vdd)
-via1(column_vdd, plate_row)
 
-ring_left, ring_bottom = x0_p - 2.6, plate_row - 0.75
-ring_right, ring_top = sink_right + 4.2, mim_top + 0.27
+far_vdd = vcr_column - 0.9
+top_vdd = stack_y + 2 * pitch_s + finger_s + 0.6
+hwire(MET1, top_vdd, stack_x + width_stacks, cp_x + 3.0, 0.4)
+vwire(MET1, far_vdd, cf_row, top_vdd)
+hwire(MET2, cf_row, cf_x, far_vdd + 0.16, 0.37)
+via1(far_vdd, cf_row)
+hwire(MET1, strips_h[-1], far_vdd, tap_h[0])
+via1(far_vdd, track_y["vdd"])
+hwire(MET2, track_y["vdd"], far_vdd - 0.16, min(p for p, name, _ in links if name == "vdd"), 0.32)
+via1(cp_x + 3.0, top_vdd)
+vwire(MET2, cp_x + 3.0, cap_y + ccp["l"] + 0.27, top_vdd, 0.32)
+
+# vbp over the top of the stacks to the bias row
+vbp_x = stack_x - 0.4
+vbp_y = top_vdd + 1.0
+far_vbp = far_vdd + 0.5
+vwire(MET2, vbp_x, stack_y + 2 * pitch_s - 0.385, vbp_y, 0.32)
+hwire(MET2, vbp_y, vbp_x - 0.16, ring_right - 0.6 + 0.16, 0.32)
+via1(ring_right - 0.6, vbp_y)
+hwire(MET1, vbp_y, ring_right - 0.6, far_vbp)
+via1(far_vbp, vbp_y)
+vwire(MET2, far_vbp, top_vdd - 0.7, vbp_y, 0.32)
+via1(far_vbp, top_vdd - 0.7)
+vwire(MET1, far_vbp, track_y[vbp], top_vdd - 0.7)
+via1(far_vbp, track_y[vbp])
+hwire(MET2, track_y[vbp], far_vbp - 0.16, min(p for p, name, _ in links if name == vbp), 0.32)
+
+# vss ring, with the shield between the tia inputs
+ring_left, ring_bottom = x0_p - 2.6, -29.75
+far_right = cp_x + ccp["w"] + 1.6 + gm["xccr"]["w"] + 0.6
+shield_y = (bus_pd + bus_pdd) / 2
+hwire(MET2, shield_y, ring_left, nrow_end + 0.2, 0.4)
 hwire(MET2, bus_y["vss"], ring_left - 0.2, vss_x, bus_width["vss"])
 vwire(MET2, ring_left, ring_bottom, bus_y["vss"], 0.4)
-hwire(MET2, ring_bottom, ring_left - 0.2, ring_right + 0.2, 0.4)
-vwire(MET2, ring_right, ring_bottom, ring_top, 0.4)
-hwire(MET2, ring_top, vss_x, ring_right + 0.2, 0.37)
+hwire(MET2, ring_bottom, ring_left - 0.2, far_right + 0.2, 0.4)
+vwire(MET2, far_right, ring_bottom, ring_top, 0.4)
+vwire(MET2, ring_right, cf_row + 0.9, ring_top, 0.4)
+hwire(MET2, ring_top, vss_x, far_right + 0.2, 0.37)
+hwire(MET2, track_y["vss"], max(p for p, name, _ in links if name == "vss"), far_right, 0.32)
+hwire(MET2, cap_y + gm["xccr"]["l"] + 0.27, cp_x + ccp["w"] + 1.6, far_right, 0.37)
 for x in (n_inv[2]["x"], rep_vss[-1]):
     low = logic_vss if x == n_inv[2]["x"] else vss_low
     vwire(MET1, x, ring_bottom, low)
     via1(x, ring_bottom)
+vwire(MET2, vss_spine, ring_bottom, source_y, 0.32)
+vwire(MET2, bleed_vss_x, ring_bottom, bleed_strips[-1][0], 0.32)
+vwire(MET1, bleed_tap, ring_bottom, bleed_top - 0.2)
+via1(bleed_tap, ring_bottom)
 
 tap_x = sink_right + 0.4
 tap_strip(tap_x, sink_y, tap_x + 0.4, sink_y + length_k, "p")
