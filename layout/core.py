@@ -358,22 +358,29 @@ nrow, nrow_end = finger_row(0, 0, finger_n, items, "n", {net: "top" for net in (
 top_n = finger_n
 
 # nmos gate contacts: inputs below, cascode bars above
-bus_pd, bus_pdd = -1.05, -2.45
-for y in (bus_pd, bus_pdd):
-    hwire(MET2, y, -0.2, nrow_end + 0.2, 0.4)
+# pd runs in met3 and pdd in met1 astride a grounded met2 track, and the pdd gates are contacted below pd,
+# so that only their poly passes the pd contacts and their risers pass pd two levels away
+bus_pd, bus_pdd = -0.75, -2.15
+pdd_contact = -1.2
+hwire(MET3, bus_pd, -0.2, nrow_end + 0.2, 0.4)
+hwire(MET1, bus_pdd, -0.2, nrow_end + 0.2, 0.4)
 for gate in nrow:
     if gate["kind"] != "g":
         continue
     if gate["net"] in ("pd", "pdd"):
-        box(POLY, gate["x1"], -0.55, gate["x2"], top_n + 0.13)
-        poly_contact(gate["x"], -0.385)
-        mcon(gate["x"], -0.385)
+        contact = -0.385 if gate["net"] == "pd" else pdd_contact
+        box(POLY, gate["x1"], contact - 0.165, gate["x2"], top_n + 0.13)
+        poly_contact(gate["x"], contact)
+        mcon(gate["x"], contact)
         bus = bus_pd if gate["net"] == "pd" else bus_pdd
-        vwire(MET1, gate["x"], bus, -0.385)
-        via1(gate["x"], bus)
+        vwire(MET1, gate["x"], bus, contact)
+        if bus == bus_pd:
+            via1(gate["x"], bus)
+            via2(gate["x"], bus)
     else:
         box(POLY, gate["x1"], -0.13, gate["x2"], top_n + 0.22)
 box(NPC, -0.1, -0.57, nrow_end + 0.1, -0.2)
+box(NPC, -0.1, pdd_contact - 0.185, nrow_end + 0.1, pdd_contact + 0.185)
 for strip in nrow:
     if strip["kind"] == "s" and strip["net"].startswith("tia"):
         box(POLY, strip["x1"] - cas["l"], top_n + 0.22, strip["x2"] + cas["l"], top_n + 0.55)
@@ -383,14 +390,22 @@ hwire(LI, top_n + 0.385, -0.6, nrow_end + 0.6, 0.17)
 
 # nmos straps above the row
 risers = {}
-bus_y = {"drain_a": top_n + 1.1, "drain_b": top_n + 1.7, "vss": top_n + 2.35, "tia_p": top_n + 3.05, "tia_n": top_n + 3.75}
-bus_width = {"drain_a": 0.4, "drain_b": 0.4, "vss": 0.5, "tia_p": 0.5, "tia_n": 0.5}
+bus_y = {"drain_a": top_n + 1.1, "drain_b": top_n + 1.7, "vss": top_n + 2.35, "tia_p": top_n + 3.05, "tia_n": top_n + 4.45}
+output_shield = top_n + 3.75
+bus_width = {"drain_a": 0.4, "drain_b": 0.4, "vss": 0.5, "tia_p": 0.4, "tia_n": 0.4}
+# tia_p runs in met3 and tia_n in met1 astride a grounded met2 track, so the risers of one half pass
+# the other's bus two levels away
+bus_layer = {"tia_p": MET3, "tia_n": MET1}
 for net in ("drain_a", "drain_b", "vss"):
     hwire(MET2, bus_y[net], -0.8, nrow_end + 0.8, bus_width[net])
 for strip in nrow:
     if strip["kind"] == "s":
         vwire(MET1, strip["x"], top_n - 0.2, bus_y[strip["net"]])
-        risers.setdefault(strip["net"], []).append(strip["x"])
+        if strip["net"] == "tia_p":
+            via1(strip["x"], bus_y["tia_p"])
+            via2(strip["x"], bus_y["tia_p"])
+        elif strip["net"] != "tia_n":
+            risers.setdefault(strip["net"], []).append(strip["x"])
 
 # nmos substrate taps
 for x1 in (-0.8, nrow_end + 0.4):
@@ -401,7 +416,7 @@ for x1 in (-0.8, nrow_end + 0.4):
 # pmos sources, vbp bar above
 finger_p = src["w"] / src["nf"]
 assert src["nf"] % 4 == 0
-bottom_p = top_n + 4.6
+bottom_p = top_n + 5.3
 items = [("s", "vdd")]
 for half in "ABBA" * (int(src["nf"]) // 4):
     out = half_net[half]["out"]
@@ -427,9 +442,12 @@ box(NWELL, x0_p - 0.5, bottom_p - 0.4, prow_end + 0.5, top_p + 1.6)
 for strip in prow:
     if strip["kind"] == "s" and strip["net"] == "vdd":
         vwire(MET1, strip["x"], top_p - 0.2, vdd_p)
+    elif strip["kind"] == "s" and strip["net"] == "tia_n":
+        vwire(MET1, strip["x"], bus_y["tia_n"], bottom_p + 0.2)
     elif strip["kind"] == "s":
-        vwire(MET1, strip["x"], bus_y[strip["net"]], bottom_p + 0.2)
-        risers.setdefault(strip["net"], []).append(strip["x"])
+        via1(strip["x"], bottom_p + 0.3)
+        via2(strip["x"], bottom_p + 0.3)
+        vwire(MET3, strip["x"], bus_y["tia_p"], bottom_p + 0.3, 0.3)
 
 for net, places in risers.items():
     bus_vias(bus_y[net], places)
@@ -449,13 +467,14 @@ for layer in (RPM, PSDM):
     box(layer, bank_left - 0.2, bank_y - rl["w"] / 2 - 0.2, right_r + 0.2, bank_y + 3 * pitch_r + rl["w"] / 2 + 0.2)
 
 # out heads to the output buses
-out_x = {"tia_n": right_r + 0.7, "tia_p": right_r + 1.6}
+out_x = {"tia_n": right_r + 0.7, "tia_p": right_r + 2.2}
 for net, x in out_x.items():
-    hwire(MET2, bus_y[net], x0_p - 0.2, x + 0.2, bus_width[net])
+    hwire(bus_layer[net], bus_y[net], x0_p - 0.2, x + 0.2, bus_width[net])
     vwire(MET2, x, bus_y[net] - 0.25, bank_y + 3 * pitch_r + 0.5, 0.4)
+    (via2 if net == "tia_p" else via1)(x, bus_y[net])
 for (name, half), (left, right) in heads.items():
     net = half_net[half]["out"]
-    hwire(MET1, right[1], right[0], out_x[net] + 0.2, 0.5)
+    hwire(MET1, right[1], right[0], out_x[net] + 0.2, 0.3)
     via1(out_x[net], right[1])
 
 # output capacitors, mirrored about the centre line
@@ -463,26 +482,34 @@ cl = tia["xcl"]
 centre = nrow_end / 2
 mim_y = top_p + 0.6
 mim_top = mim_y + cl["l"]
-for half, x1 in (("A", centre - 0.75 - cl["w"]), ("B", centre + 0.75)):
+for half, x1 in (("A", centre - 2.5 - cl["w"]), ("B", centre + 2.5)):
     cap_mim(x1, mim_y, cl)
     net = half_net[half]["out"]
-    tab_x = centre + (3.0 if half == "B" else -3.0)
+    tab_x = centre + (7.2 if half == "B" else -3.6)
     vwire(MET4, tab_x, bus_y[net], mim_y + 0.5, 0.6)
     via3(tab_x, bus_y[net])
-    via2(tab_x, bus_y[net])
     cbox(MET3, tab_x, bus_y[net], 0.5, 0.5)
+    if net == "tia_n":
+        via2(tab_x, bus_y[net])
+        via1(tab_x, bus_y[net])
 
 # supplies and bias ends
 vss_x = x0_p - 1.25
 hwire(MET2, bus_y["vss"], vss_x - 0.2, nrow_end + 0.8, bus_width["vss"])
 vwire(MET2, vss_x, bus_y["vss"], mim_top + 0.27, 0.4)
-hwire(MET2, mim_top + 0.27, vss_x - 0.2, centre + 0.75 + cl["w"], 0.37)
+out_guard = (out_x["tia_n"] + out_x["tia_p"]) / 2
+hwire(MET2, output_shield, vss_x, out_guard + 0.25, 0.6)
+vwire(MET2, out_guard, output_shield, bank_y + 3 * pitch_r + 0.5, 0.5)
+hwire(MET2, mim_top + 0.27, vss_x - 0.2, centre + 2.5 + cl["w"], 0.37)
 
-# grounded guards in met1 between the feedback resistors and the load resistors beside them
-for gap in (0.5, 2.5):
+# grounded guards in met1 between the resistors, and a grounded track between the output risers
+for gap in (0.5, 1.5, 2.5):
     guard_y = bank_y + gap * pitch_r
     hwire(MET1, guard_y, vss_x - 0.16, right_r - 0.1, 0.3)
     via1(vss_x, guard_y)
+    hwire(LI, guard_y, bank_left - 2.0, right_r - 0.1, 0.17)
+    for x in (bank_left - 1.5, (bank_left + right_r) / 2, right_r - 0.5):
+        mcon(x, guard_y)
 
 vdd_x = heads["rl", "A"][0][0]
 vwire(MET2, vdd_x, vdd_p, heads["rl", "B"][0][1], 0.4)
@@ -503,8 +530,8 @@ mcon(x0_p - 0.45, top_p + 0.385)
 label(MET1, x0_p - 0.45, top_p + 0.385, "vbp")
 label(MET1, x0_p - 0.6, vdd_p, "vdd")
 label(MET2, vss_x, bus_y["vss"], "vss")
-label(MET2, 0, bus_pd, "pd")
-label(MET2, 0, bus_pdd, "pdd")
+label(MET3, 0, bus_pd, "pd")
+label(MET1, 0, bus_pdd, "pdd")
 for net, x in out_x.items():
     label(MET2, x, bus_y[net], net)
 
@@ -677,7 +704,8 @@ for name, x0 in cascode_x.items():
     device = gm[name]
     finger = device["w"] / device["nf"]
     bottoms[name] = row_top - finger
-    rows[name], _ = finger_row(x0, bottoms[name], finger, finger_items(device), "p")
+    ends = {device["nodes"][0]: "top", device["nodes"][2]: "bottom"}
+    rows[name], _ = finger_row(x0, bottoms[name], finger, finger_items(device), "p", ends)
     end_caps(rows[name], bottoms[name], finger, bottom=False)
 
 # drains gathered above the row, one riser each to pd and pdd
@@ -685,10 +713,16 @@ for net, bus, names in (("pd", bus_pd, ("xmcc", "xmrc")), ("pdd", bus_pdd, ("xmd
     drains = sorted(x for name in names for x in strips(rows[name], net))
     for x in drains:
         vwire(MET1, x, row_top - 0.2, collect_y)
-    hwire(MET1, collect_y, drains[0] - 0.13, drains[-1] + 0.13)
+        if bus == bus_pd:
+            via1(x, collect_y)
     riser = min(drains, key=lambda x: abs(x - centre))
-    vwire(MET1, riser, collect_y, bus)
-    via1(riser, bus)
+    if bus == bus_pd:
+        hwire(MET2, collect_y, drains[0] - 0.16, drains[-1] + 0.16, 0.32)
+        via2(riser, collect_y)
+        vwire(MET3, riser, collect_y, bus, 0.3)
+    else:
+        hwire(MET1, collect_y, drains[0] - 0.13, drains[-1] + 0.13)
+        vwire(MET1, riser, collect_y, bus)
 
 # gates: one vcr bar under both range cascodes, vcp joined below the row
 bar_r = bottoms["xmrc"] - 0.385
@@ -707,7 +741,7 @@ for name in ("xmcc", "xmdc"):
 hwire(MET1, vcp_y, drops[0] - 0.13, drops[1] + 0.13)
 via1(drops[1], vcp_y)
 
-# cascode sources, the range side's and the dummy copy's down over the range source
+# cascode sources, the range cascodes' down over the range source
 for name, y in (("xmcc", drain_y), ("xmdc", drain_y), ("xmrc", source_y), ("xmrcd", source_y)):
     xs = strips(rows[name], gm[name]["nodes"][2])
     for x in xs:
@@ -799,7 +833,7 @@ rmc = gm["xrmc"]
 rmc_top = -12.8
 source_head, rmc_vdd = res_chain(mc_sources[0], rmc_top, rmc, 0.6)
 for layer, margin in ((RPM, 0.2), (PSDM, 0.2), (NPC, 0.095)):
-    box(layer, mc_sources[0] - 0.175 - margin, rmc_top - rmc["l"] / 2 - 2.08 - margin, rmc_vdd[0] + 0.175 + margin, rmc_top + 2.08 + margin)
+    box(layer, mc_sources[0] - 0.175 - margin, rmc_top - rmc["l"] / segments(rmc["l"], 11.0) - 2.08 - margin, rmc_vdd[0] + 0.175 + margin, rmc_top + 2.08 + margin)
 vwire(MET1, source_head[0], source_head[1], source_join)
 
 # bleed sink beside the range source, drains joined to the range source's drain spine
@@ -833,7 +867,7 @@ vwire(MET1, rep_source_x, rep_head[1], md_bottom + 0.2)
 rmr_x = rep_source_x + 2.0
 rmr_source, rmr_vdd = res_chain(rmr_x, bank_top - 0.2, rmr, rmr["w"] + 0.9)
 bank_right = rmr_vdd[0] + rmr["w"] / 2
-bank_bottom = bank_top - max(rmd["l"], rreplica["l"]) / 2 - 2.08
+bank_bottom = bank_top - max(d["l"] / segments(d["l"], 11.0) for d in (rmd, rreplica)) - 2.08
 for layer, margin in ((RPM, 0.2), (PSDM, 0.2), (NPC, 0.095)):
     box(layer, md_source_x - 0.175 - margin, bank_bottom - margin, bank_right + margin, bank_top + 2.08 + margin)
 vdd_bank_y = md_vdd[1]
@@ -853,7 +887,7 @@ items = [("s", dummy_gate), ("g", vbn, gm[sinks_r[0]]["l"], False), ("s", foot)]
 for i, name in enumerate(parallel):
     items += [("g", vbn, gm[name]["l"], False), ("s", "vss" if i % 2 == 0 else foot)]
 finger_r = gm[sinks_r[0]]["w"]
-rep_x, rep_top = 28.0, -18.6
+rep_x, rep_top = stack_x + 1.6, -18.6
 rep_bottom = rep_top - finger_r
 rep, rep_end = finger_row(rep_x, rep_bottom, finger_r, items, "n")
 end_caps(rep, rep_bottom, finger_r, bottom=False)
@@ -1187,7 +1221,7 @@ hwire(MET2, track_y[vbp], far_vbp - 0.16, min(p for p, name, _ in links if name 
 ring_left, ring_bottom = x0_p - 2.6, -29.75
 far_right = cp_x + ccp["w"] + 1.6 + gm["xccr"]["w"] + 0.6
 shield_y = (bus_pd + bus_pdd) / 2
-hwire(MET2, shield_y, ring_left, nrow_end + 0.2, 0.4)
+hwire(MET2, shield_y, ring_left, nrow_end + 0.2, 0.7)
 hwire(MET2, bus_y["vss"], ring_left - 0.2, vss_x, bus_width["vss"])
 vwire(MET2, ring_left, ring_bottom, bus_y["vss"], 0.4)
 hwire(MET2, ring_bottom, ring_left - 0.2, far_right + 0.2, 0.4)
@@ -1218,9 +1252,9 @@ via1(ring_right, casbias_vss[1])
 
 # bias and port ends
 mcon(prow_end + 0.45, top_p + 0.385)
-vwire(MET1, prow_end + 0.45, top_p - 0.6, top_p + 0.385)
-hwire(MET1, top_p - 0.6, prow_end + 0.45, stack_x - 0.4)
-via1(stack_x - 0.4, top_p - 0.6)
+vwire(MET1, prow_end + 0.45, top_p - 1.2, top_p + 0.385)
+hwire(MET1, top_p - 1.2, prow_end + 0.45, stack_x - 0.4)
+via1(stack_x - 0.4, top_p - 1.2)
 for y, net in ((pair_top + 0.385, "lpp"), (pair_y - 0.385, "lpn")):
     mcon(pair_x - 0.45, y)
     label(MET1, pair_x - 0.45, y, net)
