@@ -72,9 +72,9 @@ xswitchp out freeze_d hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 * hold capacitance, returned to vdd like the sources
 * 24 x 24 um, about 1.2 pF
 xch hold vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-* pmos gate under the mim, depleted while hold is high and inverted as it falls, so the loop's
-* gain constant drops about threefold where the range source takes over
-xchmos vdd hold vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 1200 um2 of pmos gate at the mim, depleted while hold is high and inverted as it falls, so the
+* loop's gain constant drops about fourfold where the range source takes over
+xchmos vdd hold vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * balance source
 * short and wide, so its gate rests 0.53 V or higher at a 12 uA mean at slow and -20 C,
@@ -117,8 +117,8 @@ xmcpsink vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd
 xccp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * range source
-* long channel, so at a 12 uA mean it carries at most 36 uA (slow, -20 C), all taken by its sink,
-* and wide enough for 250 uA with hold near 0.2 V at slow and -20 C
+* long channel, so at a 12 uA mean it carries at most 42 uA (slow, -20 C), all taken by its sink,
+* and wide enough for the 300 uA that a clipped 400 uA swing asks for at typical
 xmr mr_drain hold mr_source vdd sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=28 ad=40.6 as=43.5 pd=288.1 ps=308.7
 * 0.5 to 0.6 kOhm bounds its transconductance near 1 mS
 xrmr vdd mr_source vss sky130_fd_pr__res_high_po w=1.41 l=1.2
