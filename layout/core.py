@@ -58,10 +58,10 @@ def snap(value):
 frames = [db.DCplxTrans()]
 
 
-# shapes drawn inside a frame are moved to (x, y) and turned by angle degrees
+# shapes drawn inside a frame are mirrored in x if asked, turned by angle degrees and moved to (x, y)
 @contextmanager
-def frame(x, y, angle=0):
-    frames.append(frames[-1] * db.DCplxTrans(1, angle, False, x, y))
+def frame(x, y, angle=0, mirror=False):
+    frames.append(frames[-1] * db.DCplxTrans(1, angle, mirror, x, y))
     yield
     frames.pop()
 
@@ -452,38 +452,88 @@ for strip in prow:
 for net, places in risers.items():
     bus_vias(bus_y[net], places)
 
-# loads: rl and rf of both halves interleaved as rl_a rf_b rf_a rl_b
+# loads: rl rows outside, rf of each half folded into two rows whose heads face its clamps
+# rows run rl_a, out_b, fb_b, fb_a, out_a, rl_b, so the halves mirror about the bank's middle
 rl, rf = tia["xrl"], tia["xrf"]
 pitch_r = rl["w"] + 0.8
 right_r = prow_end - 0.2
-rows_r = [("rl", "A"), ("rf", "B"), ("rf", "A"), ("rl", "B")]
+rf_right = right_r - 3.6
+fold = dict(rf, l=rf["l"] / 2)
+rows_r = [("rl", "A"), ("out", "B"), ("fb", "B"), ("fb", "A"), ("out", "A"), ("rl", "B")]
 bank_y = top_p + 2.6
+bank_top = bank_y + (len(rows_r) - 1) * pitch_r
+row_y = {key: bank_y + i * pitch_r for i, key in enumerate(rows_r)}
 heads = {}
-for i, (name, half) in enumerate(rows_r):
-    device = tia["x" + name]
-    heads[name, half] = res_high_po(right_r - 2.08 - device["l"], bank_y + i * pitch_r, device)
-bank_left = right_r - 4.16 - max(rl["l"], rf["l"])
+for key, y in row_y.items():
+    if key[0] == "rl":
+        heads[key] = res_high_po(right_r - 2.08 - rl["l"], y, rl)
+    else:
+        heads[key] = res_high_po(rf_right - 2.08 - fold["l"], y, fold)
+rf_left = rf_right - 4.16 - fold["l"]
+bank_left = min(rf_left, right_r - 4.16 - rl["l"])
+for half in "AB":
+    x = heads["out", half][0][0]
+    low, high = sorted((row_y["out", half], row_y["fb", half]))
+    box(LI, x - 1.08, low, x + 1.08, high)
 for layer in (RPM, PSDM):
-    box(layer, bank_left - 0.2, bank_y - rl["w"] / 2 - 0.2, right_r + 0.2, bank_y + 3 * pitch_r + rl["w"] / 2 + 0.2)
+    box(layer, rf_left - 0.2, bank_y - rl["w"] / 2 - 0.2, rf_right + 0.2, bank_top + rl["w"] / 2 + 0.2)
 
 # out heads to the output buses
 out_x = {"tia_n": right_r + 0.7, "tia_p": right_r + 2.2}
 for net, x in out_x.items():
     hwire(bus_layer[net], bus_y[net], x0_p - 0.2, x + 0.2, bus_width[net])
-    vwire(MET2, x, bus_y[net] - 0.25, bank_y + 3 * pitch_r + 0.5, 0.4)
+    vwire(MET2, x, bus_y[net] - 0.25, bank_top + 0.5, 0.4)
     (via2 if net == "tia_p" else via1)(x, bus_y[net])
 for (name, half), (left, right) in heads.items():
-    net = half_net[half]["out"]
-    hwire(MET1, right[1], right[0], out_x[net] + 0.2, 0.3)
-    via1(out_x[net], right[1])
+    if name != "fb":
+        net = half_net[half]["out"]
+        hwire(MET1, right[1], right[0], out_x[net] + 0.2, 0.3)
+        via1(out_x[net], right[1])
 
-# output capacitors, mirrored about the centre line
+# overload clamps between each rf's heads, diode gates contacted on the far side
+# the out and fb strips face their own rows, so the clamp adds no wiring beside the other net
+clamp_up, clamp_down = tia["xclampup"], tia["xclampdown"]
+clamp_x = rf_right + 2.5
+for half, net in (("A", "fbp"), ("B", "fbn")):
+    out_y, fb_y = row_y["out", half], row_y["fb", half]
+    side = 1 if out_y > fb_y else -1
+    middle = (out_y + fb_y) / 2
+    out_strip, fb_strip = middle + side * 0.275, middle - side * 0.275
+    for device, x, angle, mirror in ((clamp_up, clamp_x - 0.3, 90, False), (clamp_down, clamp_x + 0.3, 90, True)):
+        if side > 0:
+            angle, mirror = 270, not mirror
+        gate_net = "out" if device["nodes"][1] == "out" else "fb"
+        width = device["w"]
+        with frame(x, middle + side * 0.475, angle, mirror):
+            items = [("s", "out"), ("g", gate_net, device["l"], True), ("s", "fb")]
+            placed, _ = finger_row(0, 0, width, items, "n")
+            end_caps(placed, 0, width, top=False)
+            gate = placed[1]
+            pad = width + 0.385
+            box(POLY, gate["x1"], width, gate["x2"], pad)
+            poly_contact(gate["x"], pad)
+            strip = placed[0] if gate_net == "out" else placed[2]
+            box(LI, strip["x"] - 0.085, width / 2, strip["x"] + 0.085, pad + 0.085)
+            box(LI, min(strip["x"], gate["x"]) - 0.085, pad - 0.175, max(strip["x"], gate["x"]) + 0.085, pad + 0.175)
+    cbox(NSDM, clamp_x, middle, 2.85, 1.2)
+    cbox(LVTN, clamp_x, middle, 2.96, 0.51)
+    hwire(MET1, out_strip, clamp_x - 1.2, clamp_x + 1.2, 0.26)
+    hwire(MET1, fb_strip, clamp_x - 1.2, clamp_x + 1.2, 0.26)
+    vwire(MET1, clamp_x + 1.0, out_y, out_strip)
+    vwire(MET1, clamp_x - 1.0, fb_strip, fb_y)
+    fb_head = heads["fb", half][1]
+    hwire(MET1, fb_y, fb_head[0], clamp_x - 0.87, 0.3)
+    label(MET1, fb_head[0], fb_y, net)
+
+# output capacitors over the bank, mirrored about the centre line, bottom plates on the top guard
 cl = tia["xcl"]
 centre = nrow_end / 2
-mim_y = top_p + 0.6
-mim_top = mim_y + cl["l"]
-for half, x1 in (("A", centre - 2.5 - cl["w"]), ("B", centre + 2.5)):
+top_guard = bank_top - pitch_r / 2
+mim_y = top_guard - 0.27 - cl["l"]
+for half, x1 in (("A", centre - 0.9 - cl["w"]), ("B", centre + 0.9)):
     cap_mim(x1, mim_y, cl)
+    for x in (x1 + 1.0, x1 + cl["w"] - 1.0):
+        via1(x, top_guard)
     net = half_net[half]["out"]
     tab_x = centre + (7.2 if half == "B" else -3.6)
     vwire(MET4, tab_x, bus_y[net], mim_y + 0.5, 0.6)
@@ -496,32 +546,35 @@ for half, x1 in (("A", centre - 2.5 - cl["w"]), ("B", centre + 2.5)):
 # supplies and bias ends
 vss_x = x0_p - 1.25
 hwire(MET2, bus_y["vss"], vss_x - 0.2, nrow_end + 0.8, bus_width["vss"])
-vwire(MET2, vss_x, bus_y["vss"], mim_top + 0.27, 0.4)
 out_guard = (out_x["tia_n"] + out_x["tia_p"]) / 2
 hwire(MET2, output_shield, vss_x, out_guard + 0.25, 0.6)
-vwire(MET2, out_guard, output_shield, bank_y + 3 * pitch_r + 0.5, 0.5)
-hwire(MET2, mim_top + 0.27, vss_x - 0.2, centre + 2.5 + cl["w"], 0.37)
+vwire(MET2, out_guard, output_shield, bank_top + 0.5, 0.5)
 
-# grounded guards in met1 between the resistors, and a grounded track between the output risers
-for gap in (0.5, 1.5, 2.5):
-    guard_y = bank_y + gap * pitch_r
-    hwire(MET1, guard_y, vss_x - 0.16, right_r - 0.1, 0.3)
+# grounded guards in met1 between the resistors, stopped short of the folds and the clamps
+for gap in range(len(rows_r) - 1):
+    guard_y = bank_y + (gap + 0.5) * pitch_r
+    folded = rows_r[gap][1] == rows_r[gap + 1][1] and rows_r[gap][0] != "rl" and rows_r[gap + 1][0] != "rl"
+    left = rf_left + 2.5 if folded else bank_left - 2.0
+    right = rf_right - 0.1 if folded else right_r - 0.1
+    hwire(MET1, guard_y, vss_x - 0.16, right, 0.3)
     via1(vss_x, guard_y)
-    hwire(LI, guard_y, bank_left - 2.0, right_r - 0.1, 0.17)
-    for x in (bank_left - 1.5, (bank_left + right_r) / 2, right_r - 0.5):
-        mcon(x, guard_y)
+    hwire(LI, guard_y, left, right, 0.17)
+    for x in (left + 0.5, (left + right) / 2, right - 0.4):
+        if x < rf_right or gap != (len(rows_r) - 2) / 2:
+            mcon(x, guard_y)
 
-vdd_x = heads["rl", "A"][0][0]
+# substrate tap for the clamps under the middle guard
+guard_y = bank_y + (len(rows_r) - 1) / 2 * pitch_r
+tap_strip(rf_right + 0.8, guard_y - 0.2, right_r - 0.1, guard_y + 0.2, "p")
+
+# rl's vdd heads fed from a riser left of the capacitors' via rows
+vdd_x = centre - 0.9 - cl["w"] - 0.8
 vwire(MET2, vdd_x, vdd_p, heads["rl", "B"][0][1], 0.4)
 via1(vdd_x, vdd_p)
 for half in "AB":
-    via1(vdd_x, heads["rl", half][0][1])
-
-fb_x = x0_p - 1.8
-for half, net in (("A", "fbp"), ("B", "fbn")):
-    left = heads["rf", half][0]
-    hwire(MET1, left[1], fb_x, left[0], 0.4)
-    label(MET1, fb_x + 0.2, left[1], net)
+    head = heads["rl", half][0]
+    hwire(MET1, head[1], vdd_x, head[0], 0.4)
+    via1(vdd_x, head[1])
 
 hwire(LI, top_n + 0.385, -1.7, 0, 0.17)
 mcon(-1.5, top_n + 0.385)
@@ -985,7 +1038,7 @@ via3(cf_tab, md_gate_y)
 via2(cf_tab, md_gate_y)
 cbox(MET3, cf_tab, md_gate_y, 0.5, 0.5)
 
-# balance_gm: hold capacitance in the far column, the mos gate under the mim
+# balance_gm: the mos gate fills the far column, under ch and the cascode gate capacitors
 ch, chmos = gm["xch"], gm["xchmos"]
 assert chmos["nf"] % 2 == 0
 finger_h = chmos["w"] / chmos["nf"]
@@ -994,7 +1047,8 @@ for i in range(int(chmos["nf"]) // 2):
     items_h += [("g", hold, chmos["l"], False), ("s", "vdd")]
 length_h = row_width(items_h)
 far_x = sink_right + 8.3
-chmos_bottom = -29.0
+ring_bottom = mr_bottom - 0.4
+chmos_bottom = ring_bottom + 0.75
 gap_h = 1.4
 columns_h = [far_x + finger_h, far_x + 2 * finger_h + gap_h]
 for x in columns_h:
@@ -1018,20 +1072,32 @@ for y in strips_h:
     hwire(MET1, y, tap_h[0], tap_h[1])
 chmos_top = chmos_bottom + length_h
 box(NWELL, tap_h[0] - 0.4, chmos_bottom - 0.3, tap_h[1] + 0.4, chmos_top + 0.3)
+vwire(MET2, gap_x, sum(gates_h[0]) / 2, sum(gates_h[-1]) / 2, 0.32)
+
+# ch under the hold line, which passes above md's filter capacitor
+hold_top = cf_y + cf["l"] + 1.8
 ch_x = gap_x - ch["w"] / 2
-ch_y = (chmos_bottom + chmos_top) / 2 - ch["l"] / 2
+ch_y = hold_top - 1.7 - ch["l"]
 cap_mim(ch_x, ch_y, ch, "bottom")
 for x in tap_h:
     via1(x, ch_y - 0.27)
-hold_island = (gap_x, chmos_top - 1.7)
-vwire(MET2, gap_x, (gates_h[0][0] + gates_h[0][1]) / 2, hold_island[1], 0.32)
-mim_tab(*hold_island, ch_y + ch["l"] - 0.3)
+mim_tab(gap_x, hold_top, ch_y + ch["l"] - 0.3)
+
+# vcp and vcr capacitors above the hold line, their via rows clear of the hold riser
+ccp, ccr = gm["xccp"], gm["xccr"]
+cap_y = hold_top + 1.8
+cp_x = gap_x + 0.75
+cr_x = gap_x - 0.75 - ccr["w"]
+ccp_row = cap_mim(cp_x, cap_y, ccp)
+ccr_row = cap_mim(cr_x, cap_y, ccr)
+via1(tap_h[1], ccp_row)
+far_right = cp_x + ccp["w"] + 0.9
 
 # balance_gm: cascode gate biases in one row over shared tracks, capacitors above
 rcp, mcp, mcpsink = gm["xrcp"], gm["xmcp"], gm["xmcpsink"]
 repsource, repinput, shift, shiftsink = gm["xrepsource"], gm["xrepinput"], gm["xshift"], gm["xshiftsink"]
 vcp_top, vrep, vbp = mcp["nodes"][2], repsource["nodes"][0], repsource["nodes"][1]
-track_names = [vcp, vbn, vcr, "vss", "vdd", vbp, vrep, vcp_top]
+track_names = ["vss", vcp, vbn, vcr, "vdd", vbp, vrep, vcp_top]
 track_y = {net: chmos_top + 1.8 + 0.6 * i for i, net in enumerate(track_names)}
 bias_y = track_y[vcp_top] + 1.8
 pad_b = bias_y - 0.385
@@ -1095,20 +1161,16 @@ for net in track_names:
     xs = [x for x, name, _ in links if name == net]
     hwire(MET2, track_y[net], min(xs) - 0.16, max(xs) + 0.16, 0.32)
 
-cp_x = far_x
-ccp, ccr = gm["xccp"], gm["xccr"]
-cap_y = bias_y + 1.2
-cap_mim(cp_x, cap_y, ccp)
-cap_mim(cp_x + ccp["w"] + 1.6, cap_y, ccr)
+ccr_drop = cr_x + 1.0
+vwire(MET2, ccr_drop, ccr_row, track_y["vss"], 0.32)
 
-ring_right, ring_top = sink_right + 4.2, mim_top + 0.27
+ring_right = sink_right + 4.2
 
 # hold: mc and the range source, the switch and the hold capacitance on one met3 line
 hold_x = logic_x - 1.0
 hold_y = n_top + 0.55
 hold_run = hold_tap[1]
 hold_turn = cf_tab - 1.1
-hold_top = hold_island[1]
 hwire(MET3, hold_run, hold_tap[0] - 0.2, hold_turn + 0.2, 0.4)
 vwire(MET3, hold_turn, hold_run, hold_top, 0.4)
 hwire(MET3, hold_top, hold_turn - 0.2, gap_x, 0.4)
@@ -1152,7 +1214,7 @@ hwire(MET2, vcr_y, centre - 0.16, vcr_column + 0.16, 0.32)
 vwire(MET2, vcr_column, vcr_y, track_y[vcr], 0.32)
 hwire(MET2, vcp_y, drops[1] - 0.16, vcp_column + 0.16, 0.32)
 vwire(MET2, vcp_column, vcp_y, track_y[vcp], 0.32)
-vbn_y = -31.05
+vbn_y = ring_bottom - 1.3
 vbn_rise = cf_row - 0.8
 hwire(MET2, vbn_y, bleed_bar - 0.16, vbn_column + 0.16, 0.32)
 vwire(LI, bleed_bar, vbn_y, mr_bottom + 0.5, 0.17)
@@ -1167,8 +1229,9 @@ vwire(MET2, vbn_column, vbn_rise, track_y[vbn], 0.32)
 for net, x in ((vcr, vcr_column), (vcp, vcp_column), (vbn, vbn_column)):
     via1(x, track_y[net])
     hwire(MET2, track_y[net], x - 0.16, min(p for p, name, _ in links if name == net), 0.32)
-for tab, net in ((cp_x + ccp["w"] - 3.0, vcp), (cp_x + ccp["w"] + 1.6 + 2.0, vcr)):
-    mim_tab(tab, track_y[net], cap_y + 0.3)
+for tab, net, device in ((cp_x + ccp["w"] - 3.0, vcp, ccp), (cr_x + 2.0, vcr, ccr)):
+    mim_tab(tab, track_y[net], cap_y + device["l"] - 0.3)
+    hwire(MET2, track_y[net], min(p for p, name, _ in links if name == net), tab, 0.32)
 
 # supplies
 vdd_y = vbn_y + 0.65
@@ -1192,15 +1255,13 @@ vwire(MET2, stack_x - 1.1, vdd_p, finger_s + 0.6 + stack_y, 0.4)
 
 far_vdd = vcr_column - 0.9
 top_vdd = stack_y + 2 * pitch_s + finger_s + 0.6
-hwire(MET1, top_vdd, stack_x + width_stacks, cp_x + 3.0, 0.4)
+hwire(MET1, top_vdd, stack_x + width_stacks, far_vdd + 0.13, 0.4)
 vwire(MET1, far_vdd, cf_row, top_vdd)
 hwire(MET2, cf_row, cf_x, far_vdd + 0.16, 0.37)
 via1(far_vdd, cf_row)
 hwire(MET1, strips_h[-1], far_vdd, tap_h[0])
 via1(far_vdd, track_y["vdd"])
 hwire(MET2, track_y["vdd"], far_vdd - 0.16, min(p for p, name, _ in links if name == "vdd"), 0.32)
-via1(cp_x + 3.0, top_vdd)
-vwire(MET2, cp_x + 3.0, cap_y + ccp["l"] + 0.27, top_vdd, 0.32)
 
 # vbp over the top of the stacks to the bias row
 vbp_x = stack_x - 0.4
@@ -1211,15 +1272,13 @@ hwire(MET2, vbp_y, vbp_x - 0.16, ring_right - 0.6 + 0.16, 0.32)
 via1(ring_right - 0.6, vbp_y)
 hwire(MET1, vbp_y, ring_right - 0.6, far_vbp)
 via1(far_vbp, vbp_y)
-vwire(MET2, far_vbp, top_vdd - 0.7, vbp_y, 0.32)
-via1(far_vbp, top_vdd - 0.7)
-vwire(MET1, far_vbp, track_y[vbp], top_vdd - 0.7)
-via1(far_vbp, track_y[vbp])
+vwire(MET2, far_vbp, track_y[vbp], vbp_y, 0.32)
 hwire(MET2, track_y[vbp], far_vbp - 0.16, min(p for p, name, _ in links if name == vbp), 0.32)
 
 # vss ring, with the shield between the tia inputs
-ring_left, ring_bottom = x0_p - 2.6, -29.75
-far_right = cp_x + ccp["w"] + 1.6 + gm["xccr"]["w"] + 0.6
+ring_left = x0_p - 2.6
+ring_top = max(region.bbox().top for region in shapes.values()) / 1000 + 0.6
+vwire(MET2, vss_x, bus_y["vss"], ring_top, 0.4)
 shield_y = (bus_pd + bus_pdd) / 2
 hwire(MET2, shield_y, ring_left, nrow_end + 0.2, 0.7)
 hwire(MET2, bus_y["vss"], ring_left - 0.2, vss_x, bus_width["vss"])
@@ -1229,7 +1288,6 @@ vwire(MET2, far_right, ring_bottom, ring_top, 0.4)
 vwire(MET2, ring_right, cf_row + 0.9, ring_top, 0.4)
 hwire(MET2, ring_top, vss_x, far_right + 0.2, 0.37)
 hwire(MET2, track_y["vss"], max(p for p, name, _ in links if name == "vss"), far_right, 0.32)
-hwire(MET2, cap_y + gm["xccr"]["l"] + 0.27, cp_x + ccp["w"] + 1.6, far_right, 0.37)
 for x in (n_inv[2]["x"], rep_vss[-1]):
     low = logic_vss if x == n_inv[2]["x"] else vss_low
     vwire(MET1, x, ring_bottom, low)
