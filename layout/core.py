@@ -490,8 +490,7 @@ for (name, half), (left, right) in heads.items():
         hwire(MET1, right[1], right[0], out_x[net] + 0.2, 0.3)
         via1(out_x[net], right[1])
 
-# overload clamps between each rf's heads, diode gates contacted on the far side
-# the out and fb strips face their own rows, so the clamp adds no wiring beside the other net
+# overload clamps between each rf's heads, diode gates contacted on the outer sides
 clamp_up, clamp_down = tia["xclampup"], tia["xclampdown"]
 clamp_x = rf_right + 2.5
 for half, net in (("A", "fbp"), ("B", "fbn")):
@@ -517,12 +516,13 @@ for half, net in (("A", "fbp"), ("B", "fbn")):
             box(LI, min(strip["x"], gate["x"]) - 0.085, pad - 0.175, max(strip["x"], gate["x"]) + 0.085, pad + 0.175)
     cbox(NSDM, clamp_x, middle, 2.85, 1.2)
     cbox(LVTN, clamp_x, middle, 2.96, 0.51)
-    hwire(MET1, out_strip, clamp_x - 1.2, clamp_x + 1.2, 0.26)
-    hwire(MET1, fb_strip, clamp_x - 1.2, clamp_x + 1.2, 0.26)
-    vwire(MET1, clamp_x + 1.0, out_y, out_strip)
-    vwire(MET1, clamp_x - 1.0, fb_strip, fb_y)
+
+    # each device has its own drops, because a strip bar across both would run beside the other net
+    for x in (clamp_x - 1.07, clamp_x + 1.07):
+        vwire(MET1, x, out_y, out_strip)
+        vwire(MET1, x, fb_strip, fb_y)
     fb_head = heads["fb", half][1]
-    hwire(MET1, fb_y, fb_head[0], clamp_x - 0.87, 0.3)
+    hwire(MET1, fb_y, fb_head[0], clamp_x + 1.2, 0.3)
     label(MET1, fb_head[0], fb_y, net)
 
 # output capacitors over the bank, mirrored about the centre line, bottom plates on the top guard
@@ -551,6 +551,8 @@ hwire(MET2, output_shield, vss_x, out_guard + 0.25, 0.6)
 vwire(MET2, out_guard, output_shield, bank_top + 0.5, 0.5)
 
 # grounded guards in met1 between the resistors, stopped short of the folds and the clamps
+# the middle one carries the clamps' substrate tap instead of its own contacts past the folds
+middle_gap = len(rows_r) // 2 - 1
 for gap in range(len(rows_r) - 1):
     guard_y = bank_y + (gap + 0.5) * pitch_r
     folded = rows_r[gap][1] == rows_r[gap + 1][1] and rows_r[gap][0] != "rl" and rows_r[gap + 1][0] != "rl"
@@ -560,11 +562,11 @@ for gap in range(len(rows_r) - 1):
     via1(vss_x, guard_y)
     hwire(LI, guard_y, left, right, 0.17)
     for x in (left + 0.5, (left + right) / 2, right - 0.4):
-        if x < rf_right or gap != (len(rows_r) - 2) / 2:
+        if x < rf_right or gap != middle_gap:
             mcon(x, guard_y)
 
-# substrate tap for the clamps under the middle guard
-guard_y = bank_y + (len(rows_r) - 1) / 2 * pitch_r
+# clamps' substrate tap
+guard_y = bank_y + (middle_gap + 0.5) * pitch_r
 tap_strip(rf_right + 0.8, guard_y - 0.2, right_r - 0.1, guard_y + 0.2, "p")
 
 # rl's vdd heads fed from a riser left of the capacitors' via rows
