@@ -461,7 +461,7 @@ rf_right = right_r - 3.6
 fold = dict(rf, l=rf["l"] / 2)
 rows_r = [("rl", "A"), ("out", "B"), ("fb", "B"), ("fb", "A"), ("out", "A"), ("rl", "B")]
 bank_y = top_p + 2.6
-bank_top = bank_y + (len(rows_r) - 1) * pitch_r
+load_top = bank_y + (len(rows_r) - 1) * pitch_r
 row_y = {key: bank_y + i * pitch_r for i, key in enumerate(rows_r)}
 heads = {}
 for key, y in row_y.items():
@@ -476,13 +476,13 @@ for half in "AB":
     low, high = sorted((row_y["out", half], row_y["fb", half]))
     box(LI, x - 1.08, low, x + 1.08, high)
 for layer in (RPM, PSDM):
-    box(layer, rf_left - 0.2, bank_y - rl["w"] / 2 - 0.2, rf_right + 0.2, bank_top + rl["w"] / 2 + 0.2)
+    box(layer, rf_left - 0.2, bank_y - rl["w"] / 2 - 0.2, rf_right + 0.2, load_top + rl["w"] / 2 + 0.2)
 
 # out heads to the output buses
 out_x = {"tia_n": right_r + 0.7, "tia_p": right_r + 2.2}
 for net, x in out_x.items():
     hwire(bus_layer[net], bus_y[net], x0_p - 0.2, x + 0.2, bus_width[net])
-    vwire(MET2, x, bus_y[net] - 0.25, bank_top + 0.5, 0.4)
+    vwire(MET2, x, bus_y[net] - 0.25, load_top + 0.5, 0.4)
     (via2 if net == "tia_p" else via1)(x, bus_y[net])
 for (name, half), (left, right) in heads.items():
     if name != "fb":
@@ -528,7 +528,7 @@ for half, net in (("A", "fbp"), ("B", "fbn")):
 # output capacitors over the bank, mirrored about the centre line, bottom plates on the top guard
 cl = tia["xcl"]
 centre = nrow_end / 2
-top_guard = bank_top - pitch_r / 2
+top_guard = load_top - pitch_r / 2
 mim_y = top_guard - 0.27 - cl["l"]
 for half, x1 in (("A", centre - 0.9 - cl["w"]), ("B", centre + 0.9)):
     cap_mim(x1, mim_y, cl)
@@ -548,7 +548,7 @@ vss_x = x0_p - 1.25
 hwire(MET2, bus_y["vss"], vss_x - 0.2, nrow_end + 0.8, bus_width["vss"])
 out_guard = (out_x["tia_n"] + out_x["tia_p"]) / 2
 hwire(MET2, output_shield, vss_x, out_guard + 0.25, 0.6)
-vwire(MET2, out_guard, output_shield, bank_top + 0.5, 0.5)
+vwire(MET2, out_guard, output_shield, load_top + 0.5, 0.5)
 
 # grounded guards in met1 between the resistors, stopped short of the folds and the clamps
 # the middle one carries the clamps' substrate tap instead of its own contacts past the folds

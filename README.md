@@ -102,7 +102,7 @@ The SNR goal is missed at typical (19.96) and fast (18.43). The circuit's own no
 
 ![core layout](doc/core_layout.png)
 
-The core is 97.8 by 65.1 um. The two halves' common-source and cascode fingers share one diffusion in an A B B A pattern, and their PMOS sources share one n-well in the same pattern. The pd bus runs in met3 and the pdd bus in met1, with a grounded met2 track between them, and tia_p and tia_n are bussed the same way, so a riser of one half passes the other half's bus two metal levels away. RL and RF sit in one bank (RL, RF, RF, RL, mirrored) with a vss guard between every two rows, under the two mirrored output capacitors. Under the TIA, the cascodes of Mc, Md and the range source form one row mirrored about the TIA's centre line, so pd and pdd see the same drains and wiring. The range source, its bleed sink and the source resistors lie below that row, and the balancing OTA's input pair is common-centroid. Md's gate filter is placed in the column beside the OTA, and the column on the right holds Ch over its MOS gate and the cascode gate biases under their capacitors. `make layout` writes build/gds/core.gds from layout/core.py, which reads every device size from the cell netlists, and `make layout-png` draws the picture above. signoff/core.toml runs Magic's and KLayout's DRC, netgen's LVS and the extraction, and holds the core's own transimpedance at 50 MHz (67.1 dBOhm or more over the corners) to the specification's limit.
+The core is 100.0 by 83.2 um. The two halves' common-source and cascode fingers share one diffusion in an A B B A pattern, and their PMOS sources share one n-well in the same pattern. The pd bus runs in met3 and the pdd bus in met1, with a grounded met2 track between them, and tia_p and tia_n are bussed the same way, so a riser of one half passes the other half's bus two metal levels away. RL and RF sit in one bank with a vss guard between every two rows, under the two mirrored output capacitors. Each RF is folded into two rows (RL, RF, RF, RF, RF, RL, mirrored between the halves), so that both of its heads end beside its two overload clamps. Under the TIA, the cascodes of Mc, Md and the range source form one row mirrored about the TIA's centre line, so pd and pdd see the same drains and wiring. The range source, its bleed sink and the source resistors lie below that row, and the balancing OTA's input pair is common-centroid. Md's gate filter is placed in the column beside the OTA. The MOS capacitor on hold fills the column on the right, under Ch and the cascode gate capacitors, and the cascode gate biases are placed above it. `make layout` writes build/gds/core.gds from layout/core.py, which reads every device size from the cell netlists, and `make layout-png` draws the picture above. signoff/core.toml runs Magic's and KLayout's DRC, netgen's LVS and the extraction, and holds the core's own transimpedance at 50 MHz (70.9 dBOhm or more over the corners) to the specification's limit.
 
 ## Ports
 

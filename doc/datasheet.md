@@ -121,7 +121,7 @@ The model (model/receiver.py) cascades the photodiode's transit-time pole (1 kOh
 
 ![core layout](core_layout.png)
 
-The drawn core holds both TIA halves and balance_gm in 97.8 by 65.1 um (`make layout` writes build/gds/core.gds from layout/core.py, and `make layout-png` draws the picture). The two halves' common-source and cascode fingers share one diffusion in an A B B A pattern, and their PMOS sources share one n-well in the same pattern. RL and RF of both halves lie in one bank, with a grounded guard between every two rows, under the two mirrored output capacitors, whose top plates are the outputs. Each pair of half buses (pd and pdd, tia_p and tia_n) runs in met3 and met1 astride a grounded met2 track. The cascodes of Mc, Md and the range source form one row under the TIA, mirrored about its centre line. The OTA's input pair is common-centroid, and Ch lies over its MOS gate in the column on the right, beside the cascode gate biases. `signoff run signoff/core.toml` finds no error in Magic's or KLayout's DRC and matches the layout to the schematic in netgen. In the extraction (`signoff extract signoff/core.toml core`), the capacitance from pd and fbp to tia_p is 0.092 fF against the 2 fF allowed, from pd and fbp to pdd and fbn 0.80 fF (at most 1 fF) and from tia_p to tia_n 1.83 fF (at most 2 fF). pd carries 9.7 fF of wiring, pdd 10.2 fF and tia_p 41.2 fF, of which about 11 fF is Magic's plate capacitance of the output MIM, which the kit probably counts twice.
+The drawn core holds both TIA halves and balance_gm in 100.0 by 83.2 um (`make layout` writes build/gds/core.gds from layout/core.py, and `make layout-png` draws the picture). The two halves' common-source and cascode fingers share one diffusion in an A B B A pattern, and their PMOS sources share one n-well in the same pattern. RL and RF of both halves lie in one bank, with a grounded guard between every two rows, under the two mirrored output capacitors, whose top plates are the outputs. Each RF is folded into two rows, so that its heads end together beside the two overload clamps of its half. Each pair of half buses (pd and pdd, tia_p and tia_n) runs in met3 and met1 astride a grounded met2 track. The cascodes of Mc, Md and the range source form one row under the TIA, mirrored about its centre line. The OTA's input pair is common-centroid. The MOS capacitor on hold fills the column on the right under Ch and the cascode gate capacitors, with the cascode gate biases above it. `signoff run signoff/core.toml` finds no error in Magic's or KLayout's DRC and matches the layout to the schematic in netgen. In the extraction (`signoff extract signoff/core.toml core`), the capacitance from pd and fbp to tia_p is 0.45 fF against the 2 fF allowed, most of it between the contacts of the two clamps, from pd and fbp to pdd and fbn 0.80 fF (at most 1 fF) and from tia_p to tia_n 1.80 fF (at most 2 fF). pd carries 9.7 fF of wiring, pdd 10.2 fF, fbp and fbn 2.3 fF each and tia_p 36.9 fF, part of which is Magic's plate capacitance of the output MIM, which the kit probably counts twice.
 
 ## Records
 
