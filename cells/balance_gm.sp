@@ -120,10 +120,10 @@ xccp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * long channel, so at a 12 uA mean it carries at most 42 uA (slow, -20 C), all taken by its sink,
 * and wide enough for the 300 uA that a clipped 400 uA swing asks for at typical
 xmr mr_drain hold mr_source vdd sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=28 ad=40.6 as=43.5 pd=288.1 ps=308.7
-* 0.5 to 0.6 kOhm bounds its transconductance near 1 mS
-xrmr vdd mr_source vss sky130_fd_pr__res_high_po w=1.41 l=1.2
-* 100 uA sink, so the range source reaches pd only beyond that and stays off pd and silent at low light
-xbleed mr_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48
+* drawn as two 0.6 um segments, 0.4 to 0.5 kOhm with their heads, which bound its transconductance near 1.5 mS
+xrmr vdd mr_source vss sky130_fd_pr__res_high_po w=2.85 l=1.2
+* 80 uA sink, so the range source reaches pd only beyond that and stays off pd and silent at low light
+xbleed mr_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 * hides the source's large drain from pd, and its gate level stops it conducting from pd into the sink
 xmrc pd vcr mr_drain vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=20.58 ps=30.87
 * copy on pdd, off, for the same junction and overlap

@@ -220,3 +220,140 @@ The PMOS source in each half, the new RL, RF and output capacitor, the fbp and f
      - offset row and offset_light_3sigma (1.41 mV on the extracted core).
 
 Checked and found sound in the widened window: headroom at every corner and temperature (common-source device 0.11 V or more above saturation, cascode 0.23 V, PMOS source 0.71 V, buffer sinks 0.030 V at slow and 85 C), the balancing loop's range up to a 20 uA mean at slow and -20 C, start-up from a ramp and from the held zero-current state, stability (balancing loop 70.7 deg or more with a sensitivity peak of 2.0 dB or less) and a pessimistic extraction of 25 fF more on tia_p, 15 fF more on pd and 1 fF of bridge, which read 0.752 GHz at slow and 85 C.
+
+Review of the landed receiver
+-----------------------------
+
+The receiver that first signed off with the core extracted was read device by device and bench by bench, with short scratch runs at one corner each. No serious fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The supply reached the differential output at 0.02 to 0.03 V/V from 1 MHz to 500 MHz, 6 to 20 uA/V at the input, rising with the mean photocurrent. Mc, short and lightly degenerated, drew a supply-dependent current into pd that the long Md did not copy on pdd.
+     - moderate
+     - Mc and Md are cascoded alike on a vdd-referenced gate (vcp), and the range source's cascodes on pd and pdd share one gate (vcr).
+     - supply bench and the supply_sensitivity row at every corner and temperature (5 uA/V at most from 1 to 500 MHz at a 12 uA mean).
+   * - 31
+     - In the extracted core tia_p coupled to tia_n by 6.5 fF and pd and fbp to pdd and fbn by 3.4 fF, from parallel met2 buses, against a bridge of 0.07 fF within a half.
+     - minor
+     - pd and tia_p run in met3, pdd and tia_n in met1, with grounded met2 tracks between them and grounded guards between the resistor rows.
+     - the model bench prints input_coupling_ff and output_coupling_ff beside bridge_ff from the extracted core (budgets 1 and 2 fF).
+   * - 32
+     - The loop bench rebuilt the top level by hand and left out basepeak's 1 fF joins on pd and pdd.
+     - minor
+     - The joins are in the loop bench.
+     - loop bench.
+   * - 33
+     - The offset bench printed Mc's and Md's dark currents from copies of their source resistors at fixed drops, which neither sat at the real drop nor shared the real resistor's mismatch draw.
+     - minor
+     - The bench prints the dark drops across the real resistors (mc_drop_dark_mv, md_drop_dark_mv).
+     - offset bench.
+   * - 34
+     - While freeze is high the OTA's output is cut from Ch and rails, and at release its node shares charge with Ch.
+     - minor
+     - The testmode bench releases freeze and prints the step on hold (hold_step_mv). It was -22 to -26 mV with the 1.2 pF hold alone, and is -4 to -6 mV with the MOS capacitor and the range source's gate on hold (schematic core), which the loop then removes.
+     - testmode bench.
+   * - 35
+     - The bias cell called its start-up pull-down a limiter of overshoot, and the README quoted an older CI time.
+     - minor
+     - Both corrected.
+     - reading.
+
+Review of the input-range plan
+------------------------------
+
+The plan for a wider input range, the model's SNR goal and supply rejection was reviewed against the specification alone, by hand and with scratch runs on the schematic core, before any circuit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - A range source beside Mc driven from the hold node cannot meet the loop rows at slow. The hold node has about 0.3 V below its 12 uA level before the OTA's floor, so 210 uA more needs 0.6 to 0.7 mS at pd, and a stand-in read 31.6 deg at 1.82 MHz with a 200 uA mean.
+     - serious
+     - The loop's gain is bounded over the range: the range source is degenerated (about 0.55 kOhm), a MOS capacitor on hold inverts as hold falls so the hold capacitance rises about fourfold where the range source works, and the low-pass pole moves from 3 to 8 MHz.
+     - balance_pm_range and balance_cutoff_range at a 250 uA mean, and balance_range, at every corner and temperature.
+   * - 37
+     - Md built like Mc for supply rejection no longer copies its replica, and its noise rises.
+     - serious
+     - Md stays long and degenerated, and both sources get the same cascode instead.
+     - offset bench's Md drop; noise and snr rows.
+   * - 38
+     - A supply row to 1 GHz, above the receiver's -3 dB frequency, inflates any residue.
+     - moderate
+     - The row ends at 500 MHz.
+     - supply_sensitivity row.
+   * - 39
+     - A noise budget of 0.26 uA at 12 uA leaves 0.2525 uA of circuit noise at 3 uA, a model SNR of 19.7.
+     - moderate
+     - The budget is 0.249 uA of circuit noise at 3 uA at every corner. The TIA's RF rises to 4.2 kOhm with RL at 3.3 kOhm, and the model reads 0.219 to 0.232 uA on the extracted core (with 18 fF added for the range source in that run).
+     - snr row; noise row.
+   * - 40
+     - At 400 uA peak-to-peak the TIA clips its zero level, so the loop is asked for more than the mean, and it settles only after several time constants.
+     - moderate
+     - The overload bench settles the loop on 60 square periods and then 16 patterns before the two it judges, and prints hold's final level and drift.
+     - overload_function and overload_eye at every corner and both temperature ends. overload_function is in signoff/pending (slow).
+   * - 41
+     - The model bench listed the blocks but not basepeak, so once the macro is drawn its response would miss the macro's wiring.
+     - minor
+     - The model bench lists basepeak among its cells once the macro is drawn.
+     - not built yet (the macro is not drawn).
+
+Review of the range source
+--------------------------
+
+The changed balancing source (an earlier candidate, in which a source follower lifted Mc's gate and the range source's cascode had its gate on vss) was reviewed against the specification alone, by hand and with small decks of the source branch. The candidate then changed as the fixes say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - At slow and -20 C the range was reached only with hold 0.16 V below the OTA's 0.4 V design floor, and a 250 uA mean needed hold at 0.24 V.
+     - serious
+     - The range source is W 280 um. The range row itself measures where the offset leaves 5 mV, which includes the OTA's loss of gain near its floor.
+     - balance_range at every corner and temperature.
+   * - 43
+     - With the zero level clipped, the balancing current is 402 uA less the clip level, more than the 250 uA that the range row holds.
+     - serious
+     - The range source is sized for about 300 uA at typical. At slow the overload row still fails (doc/failures.md).
+     - overload_function and overload_eye; overload_function is in signoff/pending.
+   * - 44
+     - A cascode with its gate on vss is in triode at 85 C, so the range source's drain junction sits on pd (15 to 46 fF at fast), and its dummy conducts in reverse.
+     - serious
+     - Both range cascodes take their gate from vcr, a replica of the TIA input less a PMOS threshold and about 0.15 V, floored at vss. A 100 uA sink on the range source's drain keeps its cascode off at low light.
+     - model bench's input and output couplings and the bandwidth rows on the extracted core; the pd and pdd junctions are drawn alike.
+   * - 45
+     - Supply rejection at 500 MHz stays above 5 uA/V while the range source's leakage keeps its cascode conducting.
+     - serious
+     - The sink above keeps the cascode off, so the leakage never reaches pd.
+     - supply_sensitivity row at every corner and temperature.
+   * - 46
+     - With the follower, hold sat 0.11 V below the OTA's ceiling in the dark at fast and 85 C, too little for offsets of one sign.
+     - moderate
+     - The follower is dropped (doc/failures.md), and hold in the dark sits 0.3 V or more below the ceiling at fast.
+     - offset bench's mc_gate_dark_top_margin_v in every sample.
+   * - 47
+     - The dummy's standing current and filter were not specified.
+     - minor
+     - Md, its replica and its 300 kOhm and 0.5 pF gate filter are kept.
+     - offset bench's md_drop_dark_mv; noise row.
+
+Checked and found sound in the range source: the loop's gain rises smoothly from the dark to 250 uA with no dip at the handover, the cascode costs only about 9 mV of hold at 250 uA at slow, start-up and power-up with light present have no latched state, and the new devices add little noise at a 3 uA mean.

@@ -180,22 +180,45 @@ Fix: the sinks carry 0.15 mA (W 120 um), which lifts the outputs by about 13 mV.
 
 What failed: a pfet_01v8 range source (W 40 um, L 0.25 um, about 1 kOhm to vdd) with its gate on the hold node carried 4 to 11 uA at a 12 uA mean, where it adds its shot noise, and still cancelled only 210 uA at slow and -20 C. A fixed shift of 0.2 to 0.35 V between hold and its gate (an ideal source, scratch runs) kept it off at fast but cut the range at slow and -20 C to 80 to 180 uA. These are dc sweeps of the mean to 400 uA on the schematic core at every corner and both temperature ends.
 
-Cause: at slow and -20 C the hold node rests at 0.53 to 0.64 V at a 12 uA mean, only 0.4 to 0.5 V above the level where the OTA's output loses its gain (0.1 to 0.15 V). Any source that is off at 12 uA must reach 200 uA or more inside that span, and a PMOS at 1.62 V and -20 C needs 1.2 to 1.4 V of gate drive for it. The top 0.6 V of the OTA's range stays unused at slow.
+Cause: at slow and -20 C the hold node rests at 0.53 to 0.64 V at a 12 uA mean, only 0.4 to 0.5 V above the level where the OTA's output loses its gain (0.1 to 0.15 V). Any source that is off at 12 uA must reach 200 uA or more inside that span, and a PMOS at 1.62 V and -20 C needs 1.2 to 1.4 V of gate drive for it.
 
-Fix: in the candidate, an nfet_01v8_lvt follower drives Mc's gate from hold, so Mc works one NMOS gate-source voltage higher (about 0.5 V at slow, 0.3 V at fast). The range source (W 100 um, L 0.35 um, about 0.7 kOhm, behind a cascode with its gate at vss) keeps its gate on hold and takes over as hold falls. A MOS capacitor on hold inverts as hold falls and the low-pass resistors go from 53 to 20 kOhm. On the schematic core the range then reads 270 uA at slow and -20 C and 320 to 400 uA elsewhere, and the balancing loop holds 70.5 to 79 deg at a 250 uA mean and 85 deg at 12 uA, with its crossover at 1.01 MHz or less. The range source carries 0.2 uA or less at a 3 uA mean. The supply row is not met yet (next notes), so the candidate is not in cells/ and the core is not redrawn.
+Fix: the range source is allowed to conduct at low light, and a 100 uA sink on its drain takes that current, so it reaches pd only through its cascode and only beyond the sink's current. At a 12 uA mean it carries 10 to 42 uA, all in the sink, and its cascode passes at most 0.17 uA (schematic op runs at every corner and both temperature ends). The trials below led there.
 
 ## Follower's body effect let the supply reach Mc
 
-What failed: with the follower's body on vss, the supply bench (ac from vdd against ac from the photocurrent, 12 uA mean) read 15 to 20 uA/V at -20 C and 64 to 85 uA/V at 85 C on the schematic candidate. Probes in series with each source gave 15.5 uA/V through Mc alone at fast and 85 C, 1 MHz.
+What failed: a trial that drove Mc's gate from hold through an nfet_01v8_lvt source follower, to lift Mc's working range above the range source's, read 15 to 20 uA/V at -20 C and 64 to 85 uA/V at 85 C on the supply bench (schematic core). Probes in series with each source gave 15.5 uA/V through Mc alone at fast and 85 C, 1 MHz.
 
 Cause: the hold node follows vdd within 5% through Ch, but a source follower with its body on vss passes only about 85% of its gate's ripple, so Mc's gate moved 0.15 V for each volt on vdd.
 
-Fix: with the follower's body tied to its source (an isolated p-well in deep n-well, in the candidate) Mc's share fell to 2.8 uA/V and Mc's gate followed vdd within 1.1%.
+Fix: with the follower's body tied to its source Mc's share fell to 2.8 uA/V, but that needs an isolated p-well, a device outside the kit list of the design. The follower was dropped. Mc keeps its gate on hold and is widened to W 12 um, which lifts hold at a 12 uA mean by about 0.1 V at slow, enough for the range source's sink.
 
 ## Dummy range source that did not copy the real one
 
-What failed: with only a cascode on pdd as the dummy of the range source, gate and source on vdd, the supply figure rose with frequency to 95 uA/V at 500 MHz (fast, 85 C). A full copy of the range source on pdd, its gate on vdd, brought it to 19 to 31 uA/V, still above 5 uA/V from about 150 MHz up.
+What failed: with only a cascode on pdd as the dummy of the range source, gate and source on vdd, the supply figure rose with frequency to 95 uA/V at 500 MHz (fast, 85 C). A full copy of the range source on pdd, its gate on vdd, brought it to 19 to 31 uA/V, still above 5 uA/V from about 150 MHz up. A 2.5 uA sink on each range-source drain then gave 4.6 to 6.3 uA/V at -20 C but 45 to 61 uA/V at 85 C.
 
-Cause: the bare dummy coupled pdd to vdd through its gate overlap, where the real cascode couples pd to vss. With the full copy, the range source itself leaks 1 to 3.5 uA at a 12 uA mean at 85 C, its cascode conducts that current, and vdd then reaches pd through the range source's large drain junction. The dummy copy is off, so its cascode isolates pdd.
+Cause: the bare dummy coupled pdd to vdd through its gate overlap, where the real cascode couples pd to vss. With the full copy, the range source's own leakage at 85 C (1 to 3.5 uA) kept its cascode conducting, and vdd reached pd through the range source's large drain junction. With the small sinks, both cascodes' gates sat at vss, so at 85 C the dummy's cascode conducted 2.7 uA in reverse from pdd into its sink.
 
-Fix: none yet. A sink of 2.5 uA on each range-source drain, meant to take the leakage away from the cascodes, gave 4.6 to 6.3 uA/V at -20 C but 45 to 61 uA/V at 85 C, because the dummy's cascode (gate on vss) conducted 2.7 uA in reverse from pdd into its sink. A longer range source (L 0.5 um) leaks no less at a 12 uA mean at fast and 85 C and loses 30 uA of range at slow. The open choice is a cascode gate or sink that cannot pull pd or pdd, or a range source that is fully off at 85 C without losing range at -20 C.
+Fix: both range cascodes take their gate from vcr, a replica of the TIA's input level less a PMOS threshold and about 0.15 V, floored at vss at slow. Neither then conducts in reverse (0.17 uA at most, at fast and 85 C). The sink is 100 uA, so the real cascode stays off at low light, and the dummy is the cascode alone with its source on vss. Mc and Md get matched cascodes on a vdd-referenced gate (vcp), which took the supply figure's flat part from 12 to 2 uA/V. A 0.5 pF capacitor from vcp to vdd removed a 6 uA/V hump near 40 MHz. The supply bench then reads 4.1 uA/V at the worst (fast, -20 C) on the schematic core.
+
+## Overload errors at slow
+
+What failed: the overload bench (PRBS7 from 2 to 402 uA after the loop settles) gives errors at slow at both temperature ends, with an eye that is open (13 to 16 mV) but not centred on zero. At typical and fast it reads no errors.
+
+Cause: the loop centres the mean of the outputs, and the mean lies on the eye's centre only while the two levels clip alike. At slow the cascode lets tia_p fall only about 0.2 V below rest, while it rises 0.5 V or more, so the zero level is flat at about -150 mV and the ones spread from about -60 to 420 mV after long runs of zeros. At slow and -20 C the loop also nears its limit (hold at 0.12 V).
+
+Fix: not found yet. The attempts, all on the schematic core with the range source above:
+
+- Clamps across RF (minimum lvt diodes in both directions): at W 1 um typical went from 14 and 24 errors to none, and slow read 32 and 47 errors. At W 2 um slow read 16 and 16 errors and the bandwidth at fast and -20 C fell to 0.78 GHz. At W 4 um slow and -20 C read no errors, slow and 85 C 16 errors, and fast and -20 C fell to 0.73 GHz. W 1 um is kept, for typical.
+- A limiter of two lvt diodes between the midpoints of the split low-pass resistors: no change, since the outputs' difference stays below its knee.
+- Longer settling (60 square periods and 16 patterns): typical needs it once the hold capacitance grew, and slow keeps its errors with it.
+- The previous TIA (RF 2.9 kOhm) read 24 errors at slow and 85 C, so the larger RF is not the cause there.
+
+The overload_function row stays in signoff/pending with these figures.
+
+## Larger RF against overload
+
+What failed: the TIA with RF raised from 2.9 to 4.2 kOhm, which brings the model's circuit noise at a 3 uA mean to 0.219 to 0.232 uA, read 14 and 24 errors at typical on the overload bench, where the previous TIA read none.
+
+Cause: with the larger RF the same 400 uA swing drives the half deeper into saturation at the zero level. A single one after six zeros then reaches only -158 mV, because the half has not recovered within one bit.
+
+Fix: the clamps across RF above. RF 3.5 kOhm was also tried (typical clean without clamps, slow 12 and 24 errors), but it let the bandwidth at fast and -20 C dip below -3 dB at 0.65 GHz with the output capacitor it needed.
