@@ -97,7 +97,7 @@ CROSS = signoff sim records/crossed.toml
 
 record-crossed: all
 	@mkdir -p build/records
-	{ $(CROSS) ac noise loop eye model --corner $(CROSSED) --out build/signoff/crossed_small; \
+	{ $(CROSS) ac noise loop eye model supply overload --corner $(CROSSED) --out build/signoff/crossed_small; \
 	  signoff sim records/crossed_core.toml core_ac --corner $(CROSSED) --out build/signoff/crossed_core; \
 	  $(CROSS) pd startup testmode --corner $(CROSSED) --at temp=-20,27,85 --out build/signoff/crossed_temp; \
 	  $(CROSS) testmode --corner ss_1v62_rc_low --at temp=85 --samples 40 --out build/signoff/crossed_testmode; \
