@@ -919,9 +919,17 @@ md_head, md_vdd = res_chain(md_source_x, bank_top, rmd, 0.6)
 rep_head, rep_vdd = res_chain(rep_source_x, bank_top, rreplica, 0.6)
 vwire(MET1, md_source_x, md_head[1], md_bottom + 0.2)
 vwire(MET1, rep_source_x, rep_head[1], md_bottom + 0.2)
-rmr_x = rep_source_x + 2.0
-rmr_source, rmr_vdd = res_chain(rmr_x, bank_top - 0.2, rmr, rmr["w"] + 0.9)
-bank_right = rmr_vdd[0] + rmr["w"] / 2
+
+# range source resistor laid flat, because two upright segments this wide reach the diffusion to the right
+rmr_part = dict(rmr, l=rmr["l"] / 2)
+rmr_x = rep_vdd[0] + rreplica["w"] / 2 + 0.52 + 2.08
+rmr_upper = bank_top + 2.08 - rmr["w"] / 2
+rmr_lower = rmr_upper - rmr["w"] - 0.9
+rmr_vdd, rmr_join = res_high_po(rmr_x, rmr_upper, rmr_part)
+rmr_source, _ = res_high_po(rmr_x, rmr_lower, rmr_part)
+box(LI, rmr_join[0] - 1.08, rmr_lower, rmr_join[0] + 1.08, rmr_upper)
+box(MET1, rmr_join[0] - 1.03, rmr_lower, rmr_join[0] + 1.03, rmr_upper)
+bank_right = rmr_x + rmr_part["l"] + 2.08
 bank_bottom = bank_top - max(d["l"] / segments(d["l"], 11.0) for d in (rmd, rreplica)) - 2.08
 for layer, margin in ((RPM, 0.2), (PSDM, 0.2), (NPC, 0.095)):
     box(layer, md_source_x - 0.175 - margin, bank_bottom - margin, bank_right + margin, bank_top + 2.08 + margin)
@@ -930,8 +938,9 @@ for x in (mr_right + 0.6, md_vdd[0], rep_vdd[0], rmr_vdd[0]):
     via1(x, vdd_bank_y)
 hwire(MET2, vdd_bank_y, mr_right + 0.44, rmr_vdd[0] + 0.16, 0.32)
 mr_source_y = vdd_bank_y - 0.75
-via1(rmr_source[0], mr_source_y)
 hwire(MET2, mr_source_y, mr_source_x - 0.16, rmr_source[0] + 0.16, 0.32)
+vwire(MET2, rmr_source[0], mr_source_y + 0.16, rmr_source[1], 0.32)
+via1(*rmr_source)
 
 # balance_gm: replica sink, one vbn copy over the others in parallel
 replica_sinks = sorted(n for n in gm if n.startswith("xreplicasink"))
