@@ -1,6 +1,6 @@
 # basepeak
 
-basepeak is the receiver front end of a 1.25 Gb/s short-reach optical link on SKY130, built from 1.8 V devices on one 1.62 to 1.98 V supply. A slow on-chip photodiode, whose own bandwidth is 0.45 GHz, drives an under-damped shunt-feedback transimpedance amplifier (TIA). The TIA's damping factor is set near its floor, so its peaking lifts the response where the photodiode rolls off, and the receiver reaches 0.93 GHz at the typical corner with no equalizer. Each TIA half takes part of its current from a PMOS source on the bias line, which does not follow the supply, so its natural frequency spreads less over the corners. A matched TIA half on a dummy photodiode makes the output pseudo-differential. A DC-balancing loop cancels the mean photocurrent, low-threshold source followers drive the data-recovery sampler, and a switched test-current injector with a small sequencer lets a production tester measure the transimpedance with no light.
+basepeak is the receiver front end of a 1.25 Gb/s short-reach optical link on SKY130, built from 1.8 V devices on one 1.62 to 1.98 V supply. A slow on-chip photodiode, whose own bandwidth is 0.45 GHz, drives an under-damped shunt-feedback transimpedance amplifier (TIA). The TIA's damping factor is set near its floor, so its peaking lifts the response where the photodiode rolls off, and the receiver reaches 0.65 GHz and more with no equalizer. Each TIA half takes part of its current from a PMOS source on the bias line, which does not follow the supply, so its natural frequency spreads less over the corners. A matched TIA half on a dummy photodiode makes the output pseudo-differential. A DC-balancing loop cancels the mean photocurrent from the dark to 300 uA: a small source (Mc) carries the first tens of uA, and a wide, degenerated range source (Mr) takes over as the loop's hold node falls. A sink on the range source's drain and a cascode whose gate follows the TIA's input level keep it off pd at low light, and both inputs draw their balancing current through matched cascodes, so the supply reaches the input at 5 uA/V or less. Low-threshold source followers drive the data-recovery sampler, and a switched test-current injector with a small sequencer lets a production tester measure the transimpedance with no light.
 
 ```
             vdd
@@ -9,8 +9,8 @@ basepeak is the receiver front end of a 1.25 Gb/s short-reach optical link on SK
  (bench) ---pd--[lvt CS, cascode, RL, Isrc, RF, CL]--tia_p--[lvt follower]--outp--|| 50 fF
              |                                                     |
   injector --+    balance_gm <---- balance_lpf <-------------------+
-  (iref,     |    (OTA, freeze,     (RC, 2.9 MHz)                  |
-   code)     |     Ch, Mc, Md)                                     |
+  (iref,     |    (OTA, freeze,     (RC, 8 MHz)                    |
+   code)     |     Ch, Mc, Mr, Md)                                 |
  dummy pd --pdd-[lvt CS, cascode, RL, Isrc, RF, CL]--tia_n--[lvt follower]--outn--|| 50 fF
                   tia_half (dummy)
             bias (beta multiplier with start-up): vbn, vbp, vcas
