@@ -200,9 +200,9 @@ Cause: the bare dummy coupled pdd to vdd through its gate overlap, where the rea
 
 Fix: both range cascodes take their gate from vcr, a replica of the TIA's input level less a PMOS threshold and about 0.15 V, floored at vss at slow. Neither then conducts in reverse (0.17 uA at most, at fast and 85 C). The sink is 100 uA, so the real cascode stays off at low light, and the dummy is the cascode alone with its source on vss. Mc and Md get matched cascodes on a vdd-referenced gate (vcp), which took the supply figure's flat part from 12 to 2 uA/V. A 0.5 pF capacitor from vcp to vdd removed a 6 uA/V hump near 40 MHz. The supply bench then reads 4.1 uA/V at the worst (fast, -20 C) on the schematic core.
 
-## Overload errors at slow
+## Overload errors
 
-What failed: the overload bench (PRBS7 from 2 to 402 uA after the loop settles) gives errors at slow at both temperature ends, with an eye that is open (13 to 16 mV) but not centred on zero. At typical and fast it reads no errors.
+What failed: on the schematic core the overload bench (PRBS7 from 2 to 402 uA after the loop settles) gave errors at slow at both temperature ends, with an eye that is open (13 to 16 mV) but not centred on zero, and none at typical and fast. On the extracted core (`signoff run signoff/basepeak.toml`) it reads 52 and 64 errors at slow (eye 1.7 and -5.4 mV at -20 and 85 C) and 8 and 16 errors at typical (eye 141 and 65 mV), with the loop settled (hold moves less than 0.1 mV over the judged patterns). Fast reads no errors (eye 385 to 403 mV).
 
 Cause: the loop centres the mean of the outputs, and the mean lies on the eye's centre only while the two levels clip alike. At slow the cascode lets tia_p fall only about 0.2 V below rest, while it rises 0.5 V or more, so the zero level is flat at about -150 mV and the ones spread from about -60 to 420 mV after long runs of zeros. At slow and -20 C the loop also nears its limit (hold at 0.12 V).
 
@@ -213,7 +213,7 @@ Fix: not found yet. The attempts, all on the schematic core with the range sourc
 - Longer settling (60 square periods and 16 patterns): typical needs it once the hold capacitance grew, and slow keeps its errors with it.
 - The previous TIA (RF 2.9 kOhm) read 24 errors at slow and 85 C, so the larger RF is not the cause there.
 
-The overload_function row stays in signoff/pending with these figures.
+The overload_function and overload_eye rows stay in signoff/pending with these figures. The extraction adds about 0.3 fF from fbp to tia_p at the clamps' contacts, and the clamps' knee moves with the drawn devices, which may explain the typical misses there; this was not traced.
 
 ## Larger RF against overload
 
@@ -222,3 +222,19 @@ What failed: the TIA with RF raised from 2.9 to 4.2 kOhm, which brings the model
 Cause: with the larger RF the same 400 uA swing drives the half deeper into saturation at the zero level. A single one after six zeros then reaches only -158 mV, because the half has not recovered within one bit.
 
 Fix: the clamps across RF above. RF 3.5 kOhm was also tried (typical clean without clamps, slow 12 and 24 errors), but it let the bandwidth at fast and -20 C dip below -3 dB at 0.65 GHz with the output capacitor it needed.
+
+## Supply sensitivity of the extracted core at slow and -20 C
+
+What failed: the supply row reads 6.38 uA/V at slow and -20 C, at 500 MHz, on the extracted core. The other eight points read 2.9 to 5 uA/V, and the schematic core read 4.1 uA/V or less everywhere.
+
+Cause: not traced. A figure that grows toward 500 MHz points to about 2 fF more capacitance from vdd (or from a node that follows it) to one input than to the other. The extraction gives pd 9.7 fF of wiring and pdd 10.2 fF, and the clamps' contacts differ a little between the halves' surroundings.
+
+Fix: none yet. The row stays in signoff/pending.
+
+## Planted fault for the range source not drawn
+
+What failed: three slips of the range source were tried as a planted fault caught by balance_range. A range source entered at W 28 or 140 um, or its resistor at w 0.35 um, made layout/core.py draw a core whose extraction shorted vdd to vss or lost the hold net. A sink at L 0.25 um instead of 1 um took about four times its current, but the range source still covered 300 uA at slow.
+
+Cause: the drawing places the range source, its resistor and the right-hand column from the present sizes, and a smaller device leaves straps that no longer land. The range source has a wide margin once its resistor is 0.47 kOhm.
+
+Fix: none yet. The fault stays in signoff/pending.
