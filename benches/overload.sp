@@ -7,9 +7,9 @@ vsupply vdd 0 {vdd}
 
 .control
 save outp outn xdut.xcore.xbalance_hold
-* a 50 ps step limit lets the settling square wave run in large steps, and reads the eye within 1% of a 20 ps limit
+* a 100 ps step limit lets the settling square wave run in large steps, and moves the eye at typical by 5 to 7% against a 50 ps limit
 * the saved part starts eleven patterns before the judged ones, for the post's drift figures
-tran 2p 8.04u 6.6u 50p
+tran 2p 5.6u 4.16u 100p
 let vdiff = v(outp) - v(outn)
 let hold = v(xdut.xcore.xbalance_hold)
 set wr_singlescale

@@ -10,8 +10,8 @@ EDGE = 80e-12 / 0.6   # 80 ps from 20 to 80 %, taken as a straight ramp
 # overload levels, and the square periods and patterns that settle the balancing loop first
 OVERLOAD_LOW = 2e-6
 OVERLOAD_HIGH = 402e-6
-SETTLE_PERIODS = 60
-SETTLE_PATTERNS = 16
+SETTLE_PERIODS = 40
+SETTLE_PATTERNS = 12
 
 
 def prbs7(length=127, seed=0x7F):
