@@ -1,6 +1,8 @@
 import io
 import os
 
+import pytest
+
 import prbs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -23,10 +25,11 @@ def test_pattern_has_both_levels_and_its_mean():
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
-def test_committed_light_source_is_current():
+@pytest.mark.parametrize("write, name", [(prbs.write_source, "eye_light.sp"), (prbs.write_overload, "overload_light.sp")])
+def test_committed_light_sources_are_current(write, name):
     stream = io.StringIO()
-    prbs.write_source(stream)
-    with open(os.path.join(ROOT, "benches", "eye_light.sp")) as committed:
+    write(stream)
+    with open(os.path.join(ROOT, "benches", name)) as committed:
         assert committed.read() == stream.getvalue()
 
 
@@ -50,10 +53,3 @@ def test_overload_source_holds_both_levels_and_ends_with_the_pattern():
     assert prbs.overload_pattern()[-3 * 127:] == prbs.pattern()
     times = [time for time, _ in points]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
-
-
-def test_committed_overload_source_is_current():
-    stream = io.StringIO()
-    prbs.write_overload(stream)
-    with open(os.path.join(ROOT, "benches", "overload_light.sp")) as committed:
-        assert committed.read() == stream.getvalue()
