@@ -239,12 +239,12 @@ The receiver that first signed off with the core extracted was read device by de
      - The supply reached the differential output at 0.02 to 0.03 V/V from 1 MHz to 500 MHz, 6 to 20 uA/V at the input, rising with the mean photocurrent. Mc, short and lightly degenerated, drew a supply-dependent current into pd that the long Md did not copy on pdd.
      - moderate
      - Mc and Md are cascoded alike on a vdd-referenced gate (vcp), and the range source's cascodes on pd and pdd share one gate (vcr).
-     - supply bench and the supply_sensitivity row at every corner and temperature (5 uA/V at most from 1 to 500 MHz at a 12 uA mean).
+     - supply bench and the supply_sensitivity row at every corner and temperature (5 uA/V at most from 1 to 500 MHz at a 12 uA mean). The row reads 2.9 to 4.5 uA/V except 6.4 uA/V at slow and -20 C on the extracted core, and stands in signoff/pending.
    * - 31
      - In the extracted core tia_p coupled to tia_n by 6.5 fF and pd and fbp to pdd and fbn by 3.4 fF, from parallel met2 buses, against a bridge of 0.07 fF within a half.
      - minor
      - pd and tia_p run in met3, pdd and tia_n in met1, with grounded met2 tracks between them and grounded guards between the resistor rows.
-     - the model bench prints input_coupling_ff and output_coupling_ff beside bridge_ff from the extracted core (budgets 1 and 2 fF).
+     - the model bench prints input_coupling_ff and output_coupling_ff beside bridge_ff from the extracted core (0.80 and 1.80 fF against budgets of 1 and 2 fF).
    * - 32
      - The loop bench rebuilt the top level by hand and left out basepeak's 1 fF joins on pd and pdd.
      - minor
@@ -258,7 +258,7 @@ The receiver that first signed off with the core extracted was read device by de
    * - 34
      - While freeze is high the OTA's output is cut from Ch and rails, and at release its node shares charge with Ch.
      - minor
-     - The testmode bench releases freeze and prints the step on hold (hold_step_mv). It was -22 to -26 mV with the 1.2 pF hold alone, and is -4 to -6 mV with the MOS capacitor and the range source's gate on hold (schematic core), which the loop then removes.
+     - The testmode bench releases freeze and prints the step on hold (hold_step_mv). It was -22 to -26 mV with the 1.2 pF hold alone, and is -4.3 to -8.2 mV with the MOS capacitor and the range source's gate on hold (extracted core), which the loop then removes.
      - testmode bench.
    * - 35
      - The bias cell called its start-up pull-down a limiter of overshoot, and the README quoted an older CI time.
@@ -283,7 +283,7 @@ The plan for a wider input range, the model's SNR goal and supply rejection was 
    * - 36
      - A range source beside Mc driven from the hold node cannot meet the loop rows at slow. The hold node has about 0.3 V below its 12 uA level before the OTA's floor, so 210 uA more needs 0.6 to 0.7 mS at pd, and a stand-in read 31.6 deg at 1.82 MHz with a 200 uA mean.
      - serious
-     - The loop's gain is bounded over the range: the range source is degenerated (about 0.55 kOhm), a MOS capacitor on hold inverts as hold falls so the hold capacitance rises about fourfold where the range source works, and the low-pass pole moves from 3 to 8 MHz.
+     - The loop's gain is bounded over the range: the range source is degenerated (about 0.55 kOhm), a MOS capacitor on hold inverts as hold falls, so the hold capacitance rises where the range source works, and the low-pass pole moves from 3 to 8 MHz.
      - balance_pm_range and balance_cutoff_range at a 250 uA mean, and balance_range, at every corner and temperature.
    * - 37
      - Md built like Mc for supply rejection no longer copies its replica, and its noise rises.
@@ -298,12 +298,12 @@ The plan for a wider input range, the model's SNR goal and supply rejection was 
    * - 39
      - A noise budget of 0.26 uA at 12 uA leaves 0.2525 uA of circuit noise at 3 uA, a model SNR of 19.7.
      - moderate
-     - The budget is 0.249 uA of circuit noise at 3 uA at every corner. The TIA's RF rises to 4.2 kOhm with RL at 3.3 kOhm, and the model reads 0.219 to 0.232 uA on the extracted core (with 18 fF added for the range source in that run).
+     - The budget is 0.249 uA of circuit noise at 3 uA at every corner. The TIA's RF rises to 4.2 kOhm with RL at 3.3 kOhm, and the model reads 0.184 to 0.227 uA on the extracted core (SNR 21.9 to 26.9).
      - snr row; noise row.
    * - 40
      - At 400 uA peak-to-peak the TIA clips its zero level, so the loop is asked for more than the mean, and it settles only after several time constants.
      - moderate
-     - The overload bench settles the loop on 60 square periods and then 16 patterns before the two it judges, and prints hold's final level and drift.
+     - The overload bench settles the loop on 40 square periods and then 12 patterns before the two it judges, and prints hold's final level and drift.
      - overload_function and overload_eye at every corner and both temperature ends. overload_function is in signoff/pending (slow).
    * - 41
      - The model bench listed the blocks but not basepeak, so once the macro is drawn its response would miss the macro's wiring.
@@ -328,27 +328,27 @@ The changed balancing source (an earlier candidate, in which a source follower l
    * - 42
      - At slow and -20 C the range was reached only with hold 0.16 V below the OTA's 0.4 V design floor, and a 250 uA mean needed hold at 0.24 V.
      - serious
-     - The range source is W 280 um. The range row itself measures where the offset leaves 5 mV, which includes the OTA's loss of gain near its floor.
+     - The range source is W 280 um with about 0.47 kOhm, and the range is beyond 300 uA at every corner and temperature on the extracted core. The range row itself measures where the offset leaves 5 mV, which includes the OTA's loss of gain near its floor.
      - balance_range at every corner and temperature.
    * - 43
      - With the zero level clipped, the balancing current is 402 uA less the clip level, more than the 250 uA that the range row holds.
      - serious
-     - The range source is sized for about 300 uA at typical. At slow the overload row still fails (doc/failures.md).
+     - The range source covers more than 300 uA. The overload rows still fail at slow and typical, where the eye is not centred (doc/failures.md).
      - overload_function and overload_eye; overload_function is in signoff/pending.
    * - 44
      - A cascode with its gate on vss is in triode at 85 C, so the range source's drain junction sits on pd (15 to 46 fF at fast), and its dummy conducts in reverse.
      - serious
-     - Both range cascodes take their gate from vcr, a replica of the TIA input less a PMOS threshold and about 0.15 V, floored at vss. A 100 uA sink on the range source's drain keeps its cascode off at low light.
+     - Both range cascodes take their gate from vcr, a replica of the TIA input less a PMOS threshold and about 0.15 V, floored at vss. An 80 uA sink on the range source's drain keeps its cascode off at low light.
      - model bench's input and output couplings and the bandwidth rows on the extracted core; the pd and pdd junctions are drawn alike.
    * - 45
      - Supply rejection at 500 MHz stays above 5 uA/V while the range source's leakage keeps its cascode conducting.
      - serious
      - The sink above keeps the cascode off, so the leakage never reaches pd.
-     - supply_sensitivity row at every corner and temperature.
+     - supply_sensitivity row at every corner and temperature (in signoff/pending at slow and -20 C).
    * - 46
      - With the follower, hold sat 0.11 V below the OTA's ceiling in the dark at fast and 85 C, too little for offsets of one sign.
      - moderate
-     - The follower is dropped (doc/failures.md), and hold in the dark sits 0.3 V or more below the ceiling at fast.
+     - The follower is dropped (doc/failures.md). At a 12 uA mean hold sits 0.45 V below the OTA's ceiling at fast and 85 C (ac bench).
      - offset bench's mc_gate_dark_top_margin_v in every sample.
    * - 47
      - The dummy's standing current and filter were not specified.

@@ -26,33 +26,40 @@ The drawn core (both TIA halves and balance_gm) is simulated from its extracted 
 
 | Figure | Typical | Limit | Worst over corners |
 |---|---|---|---|
-| Vertical eye, PRBS7 at 1.25 Gb/s, 2 to 22 uA | 37.4 mV | at least 10 mV | 33.6 mV (slow, -20 C) |
+| Vertical eye, PRBS7 at 1.25 Gb/s, 2 to 22 uA | 55.8 mV | at least 10 mV | 51.6 mV (slow, -20 C) |
 | Bit errors, every corner and both temperature ends | 0 | 0 | 0 |
-| Total power | 2.85 mW | at most 10 mW | typical only |
-| Mid-band transimpedance (50 MHz) | 67.0 dBOhm | at least 60 dBOhm | 65.6 dBOhm (fast, -20 C) |
-| Bandwidth, photodiode attached | 0.926 GHz | at least 0.65 GHz | 0.764 GHz (slow, 85 C) |
-| Peaking above mid-band | 1.55 dB | at most 3 dB | 1.82 dB (slow, 85 C) |
-| Low cutoff of the balancing loop | 0.30 MHz | at most 2 MHz | 0.37 MHz (fast, 85 C) |
-| Input-referred noise, 1 MHz to 1 GHz | 0.258 uA | at most 0.4 uA | 0.277 uA (fast, 85 C) |
-| Balancing loop phase margin | 76 deg | at least 60 deg | 75 deg (fast, 85 C) |
+| Total power | 3.17 mW | at most 10 mW | typical only |
+| Mid-band transimpedance (50 MHz) | 70.7 dBOhm | at least 60 dBOhm | 69.3 dBOhm (fast, -20 C) |
+| Bandwidth, photodiode attached | 0.903 GHz | at least 0.65 GHz | 0.750 GHz (slow, 85 C) |
+| Peaking above mid-band | 0.56 dB | at most 3 dB | 2.10 dB (slow, 85 C) |
+| Low cutoff of the balancing loop, 12 uA mean | 0.11 MHz | at most 2 MHz | 0.16 MHz (fast, 85 C) |
+| Input-referred noise, 1 MHz to 1 GHz | 0.224 uA | at most 0.4 uA | 0.239 uA (typical, 85 C) |
+| Balancing loop phase margin, 12 uA mean | 87 deg | at least 60 deg | 86.6 deg (fast, 85 C) |
 | TIA loop phase margin | 29 deg | recorded | 27 deg (slow, -20 C) |
-| Bias start-up time | 0.33 us | at most 2 us | 0.50 us (slow) |
-| Test-mode transimpedance error, corners and both temperature ends | 1.0 % | at most 5 % | 1.8 % (slow, 85 C) |
+| Bias start-up time | 0.30 us | at most 2 us | 0.45 us (slow) |
+| Test-mode transimpedance error, corners and both temperature ends | 2.3 % | at most 5 % | 3.3 % (slow, 85 C) |
 | Output offset within 5 mV, 40 mismatch samples | | at least 0.95 | 1.0 (slow) |
+| Largest mean with the offset within 5 mV | beyond 300 uA | at least 250 uA | beyond 300 uA (every corner and temperature) |
+| Balancing loop phase margin, 250 uA mean | 63 deg | at least 60 deg | 61.0 deg (fast, 85 C) |
+| Low cutoff, 250 uA mean | 0.81 MHz | at most 2 MHz | 1.03 MHz (fast, 85 C) |
+| Supply sensitivity, 1 to 500 MHz, 12 uA mean | 2.9 uA/V | at most 5 uA/V | 6.4 uA/V (slow, -20 C), missed |
+| Overload, PRBS7 from 2 to 402 uA, eye and errors | 60.8 mV, 16 errors (85 C) | at least 10 mV, no errors | -7.2 mV, 64 errors (slow, 85 C), missed |
 | Photodiode model alone into 50 Ohm | 0.451 GHz | 0.44 to 0.46 GHz | |
-| Model bandwidth against the transistors | 1.95 % | at most 10 % | 2.35 % (fast) |
-| Model SNR at 5 uA peak-to-peak (stretch) | 19.96 | at least 20 | 18.43 (fast), missed |
+| Model bandwidth against the transistors | 0.005 % | at most 10 % | 0.85 % (fast) |
+| Model SNR at 5 uA peak-to-peak | 23.2 | at least 20 | 21.9 (fast) |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0 | |
 | Sequencer setup and hold slack, 5% derate | 12.05 ns, 0.16 ns | at least 0 | slow and fast cells |
 | Sequencer routing violations | 0 | 0 | |
 
-At fast and -20 C, the highest bandwidth of the window, the response holds between -1.5 and -2.0 dB from 0.5 to 1.0 GHz before it falls, so its first -3 dB crossing is 1.100 GHz. The bandwidth at slow and 85 C, the low edge, keeps 17.5% above the limit on the extraction. The extracted capacitance from pd and fbp to tia_p is 0.07 fF, against the 2 fF allowed. At typical and fast the peaking figure is the balancing loop's bump near 1 MHz (1.5 to 1.7 dB), and the high-frequency response rises at most 0.6 dB. At slow the TIA's own peak near 0.6 GHz is the larger, 1.72 to 1.82 dB, since the half's open-loop gain is highest there and its damping lowest.
+Every row of the specification is met. Three rows of the project's own are not, and signoff/pending lists them with their figures, so `signoff run signoff/basepeak.toml` ends SIGNOFF OPEN: the supply sensitivity at slow and -20 C, and the overload eye and errors at slow and typical (fast is clean, with eyes of 375 to 400 mV). The planted fault of the range source is not built yet and stands in the list too. doc/failures.md gives the attempts.
 
-The output offset at slow has a sigma of 1.41 mV over the 40 samples (mean 0.21 mV), so three sigma is 4.2 mV. The standing current Is of Md is 5.66 uA on average at slow (one of the 40 samples reads 4.43 uA), and Mc still carries at least 3.68 uA in the dark in every sample.
+The bandwidth at slow and 85 C, the low edge of the window, keeps 15% above the limit on the extraction. At fast and -20 C, the high edge, the first -3 dB crossing is 1.05 GHz. The extracted capacitance from pd and fbp to tia_p is 0.45 fF, of which about 0.3 fF comes from the contacts of the overload clamps, against the 2 fF allowed. pd and fbp couple to pdd and fbn by 0.80 fF and tia_p to tia_n by 1.80 fF, within the 1 and 2 fF budgets. At slow the peaking figure is the TIA's own peak near 0.6 GHz. At typical and fast the response rises at most 0.7 dB. At a 250 uA mean the balancing loop's bump near 1 MHz reaches 2.7 to 3.2 dB (ac bench at imean = 250u, highest at typical and fast at 85 C), which no row judges, and the bandwidth there is 0.727 to 1.002 GHz.
 
-Beyond these corners, `make record-crossed` runs the benches, with the same extracted core and schematic blocks, at every crossing of ss, ff, sf and fs with both supply ends, both resistance and capacitance corners and -20, 27 and 85 C. Every binding row and every row of the project's own holds at all 48 points. The lowest bandwidth there is 0.747 GHz (ff, 1.62 V, high rc, 85 C) and the highest test-mode error 2.34% (ss, 1.62 V, low rc, 85 C). `make record-crossed-sweeps` takes the start-up ramps, the balancing range and the swing sweep to the same points (0.53 us, 41.1 uA and 100 uA at their worst, all at sf, 1.62 V, high rc, -20 C), and the offset over mismatch to the crossings at 1.98 V (40 of 40 at each). The datasheet lists the rest.
+The output offset at slow has a three sigma of 3.8 mV about its mean over the 40 samples. At a 12 uA mean the range source carries 10 to 42 uA, all of it in its 80 uA sink, and its cascode passes at most 0.17 uA to pd (schematic operating points at every corner and both temperature ends). The step on the hold node when freeze is released is 4 to 8 mV.
 
-CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the four planted faults) took 5 min 11 s of wall time on 8 cores, and 12 min 4 s when held to 2 of them with taskset.
+The crossed-corner records (`make record-crossed`, `make record-crossed-sweeps`) and the other records were run on the previous design, before the range source, and have not been run again. The datasheet gives them as they were.
+
+CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the planted faults) took CI_TIME of wall time on 8 cores.
 
 ![eye at typical](doc/eye_typical.png) ![response over the corners](doc/response_corners.png)
 
@@ -82,21 +89,21 @@ The figures come from `signoff sim signoff/basepeak.toml model --corner CORNER`,
 
 | Figure | Typical | Slow, -20 C | Fast, 85 C | Limit |
 |---|---|---|---|---|
-| Model bandwidth against the transistors | 1.95 % | 2.25 % | 2.35 % | at most 10 % |
-| Model and transistor bandwidth | 0.945, 0.926 GHz | 0.842, 0.824 GHz | 1.023, 1.000 GHz | |
-| Largest difference up to the transistors' crossing | 0.41 dB | 0.56 dB | 0.33 dB | |
-| A0 | 14.10 | 14.43 | 12.30 | |
-| w0 | 0.232 GHz | 0.184 GHz | 0.315 GHz | |
-| RF | 2926 Ohm | 3238 Ohm | 2597 Ohm | |
-| Cin | 260.8 fF | 261.0 fF | 259.4 fF | |
-| Cb | 0.067 fF | 0.067 fF | 0.067 fF | |
-| Damping factor, natural frequency | 0.258, 0.854 GHz | 0.255, 0.731 GHz | 0.277, 0.995 GHz | |
-| Circuit noise, photodiode noise | 0.250, 0.022 uA | 0.211, 0.022 uA | 0.270, 0.022 uA | |
-| SNR at 5 uA peak-to-peak | 19.96 | 23.57 | 18.43 | at least 20 (stretch) |
-| Eye at 5 uA peak-to-peak, input-referred | 4.41 uA | 3.73 uA | 4.90 uA | |
-| Bit-error ratio at 5 uA peak-to-peak | 7e-19 | 7e-19 | 8e-20 | |
+| Model bandwidth against the transistors | 0.005 % | 0.41 % | 0.85 % | at most 10 % |
+| Model and transistor bandwidth | 0.903, 0.903 GHz | 0.816, 0.813 GHz | 0.951, 0.943 GHz | |
+| Largest difference up to the transistors' crossing | 0.38 dB | 0.67 dB | 0.14 dB | |
+| A0 | 16.27 | 17.08 | 13.78 | |
+| w0 | 0.294 GHz | 0.232 GHz | 0.402 GHz | |
+| RF | 4471 Ohm | 4949 Ohm | 3967 Ohm | |
+| Cin | 273.2 fF | 273.4 fF | 272.7 fF | |
+| Cb | 0.45 fF | 0.45 fF | 0.45 fF | |
+| Damping factor, natural frequency | 0.266, 0.813 GHz | 0.254, 0.702 GHz | 0.299, 0.934 GHz | |
+| Circuit noise, photodiode noise | 0.214, 0.022 uA | 0.184, 0.022 uA | 0.227, 0.022 uA | |
+| SNR at 5 uA peak-to-peak | 23.21 | 26.93 | 21.89 | at least 20 (the project's snr row, and the stretch row) |
+| Eye at 5 uA peak-to-peak, input-referred | 4.23 uA | 3.83 uA | 4.76 uA | |
+| Bit-error ratio at 5 uA peak-to-peak | 4e-23 | 3e-25 | 1e-25 | |
 
-The SNR goal is missed at typical (19.96) and fast (18.43). The circuit's own noise dominates there, and alone it would give 20.04 and 18.49. At the two ends of the bandwidth window the model reads 1.131 GHz against the transistors' 1.100 GHz (fast, -20 C) and 0.784 against 0.764 GHz (slow, 85 C), with `--at temp=-20` and `--at temp=85`. The model follows the differential output, which the rows judge.
+The SNR goal is met at every corner. RF at 4.2 kOhm (4.0 to 4.9 kOhm over the corners, as the model reads it) and 3.3 kOhm for RL raise the transimpedance and the half's current, so the circuit's noise at a 3 uA mean falls from 0.250, 0.211 and 0.270 uA to 0.214, 0.184 and 0.227 uA. The model follows the differential output, which the rows judge.
 
 ## Layout
 
@@ -120,7 +127,7 @@ The sequencer (rtl/sequencer.sv) has the ports clk (50 MHz tester clock), rst_n 
 
 ## Building and checking
 
-The project needs `signoff`, the sign-off command of this workplace, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. Both configurations end SIGNOFF PASS, and signoff/pending is empty. The model's SNR goal, a stretch row that gates nothing, is missed at typical and fast. It also needs ngspice 45 with XSPICE and its Icarus co-simulation (ivlng), Icarus Verilog, make, Python 3 with numpy, scipy, pytest, matplotlib and klayout, Magic and netgen for the drawn core, and the SKY130 PDK under $PDK_ROOT.
+The project needs `signoff`, the sign-off command of this workplace, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. signoff/core.toml ends SIGNOFF PASS. signoff/basepeak.toml ends SIGNOFF OPEN, since three rows of the project's own and the range source's planted fault stand in signoff/pending. It also needs ngspice 45 with XSPICE and its Icarus co-simulation (ivlng), Icarus Verilog, make, Python 3 with numpy, scipy, pytest, matplotlib and klayout, Magic and netgen for the drawn core, and the SKY130 PDK under $PDK_ROOT.
 
 - `make eye` runs the whole receiver's eye bench at the typical corner and prints the eye, the bit errors and the power.
 - `make test` is what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/.

@@ -202,7 +202,7 @@ Fix: both range cascodes take their gate from vcr, a replica of the TIA's input 
 
 ## Overload errors
 
-What failed: on the schematic core the overload bench (PRBS7 from 2 to 402 uA after the loop settles) gave errors at slow at both temperature ends, with an eye that is open (13 to 16 mV) but not centred on zero, and none at typical and fast. On the extracted core (`signoff run signoff/basepeak.toml`) it reads 52 and 64 errors at slow (eye 1.7 and -5.4 mV at -20 and 85 C) and 8 and 16 errors at typical (eye 141 and 65 mV), with the loop settled (hold moves less than 0.1 mV over the judged patterns). Fast reads no errors (eye 385 to 403 mV).
+What failed: on the schematic core the overload bench (PRBS7 from 2 to 402 uA after the loop settles) gave errors at slow at both temperature ends, with an eye that is open (13 to 16 mV) but not centred on zero, and none at typical and fast. On the extracted core (`signoff run signoff/basepeak.toml`) it reads 56 and 64 errors at slow (eye 1.2 and -7.2 mV at -20 and 85 C) and 8 and 16 errors at typical (eye 134 and 61 mV), with the loop settled (hold moves less than 1 mV over the judged patterns). Fast reads no errors (eye 375 and 400 mV).
 
 Cause: the loop centres the mean of the outputs, and the mean lies on the eye's centre only while the two levels clip alike. At slow the cascode lets tia_p fall only about 0.2 V below rest, while it rises 0.5 V or more, so the zero level is flat at about -150 mV and the ones spread from about -60 to 420 mV after long runs of zeros. At slow and -20 C the loop also nears its limit (hold at 0.12 V).
 
