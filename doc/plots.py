@@ -61,6 +61,26 @@ def response(path):
     figure.savefig(path)
 
 
+def response_range(path):
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    styles = {-20: ":", 27: "-", 85: "--"}
+    for folder, mean, colour in (("slow_temp_%d", "12 uA", "tab:blue"), ("slow_imean_250u_temp_%d", "250 uA", "tab:orange")):
+        for temp in (-20, 27, 85):
+            run = os.path.join(RUNS, "small_signal", "spec", "ac", folder % temp)
+            data = measure.read_columns(os.path.join(run, "response.txt"), 2)
+            axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), color=colour, linestyle=styles[temp],
+                          linewidth=0.9, label="%s, %d C" % (mean, temp))
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("transimpedance (dBOhm)")
+    axes.set_title("Photocurrent to outp - outn, slow, 12 and 250 uA mean, extracted core", fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.set_xlim(1e4, 1e10)
+    axes.set_ylim(40, 80)
+    axes.legend(fontsize=6, ncol=2, loc="lower center")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def noise_density(path):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner, temp, colour in (("typical", 27, "tab:green"), ("fast", 85, "tab:red"), ("slow", -20, "tab:blue")):
@@ -117,5 +137,6 @@ def bit_error_ratio(path):
 if __name__ == "__main__":
     eye_diagram(os.path.join(ROOT, "doc", "eye_typical.png"))
     response(os.path.join(ROOT, "doc", "response_corners.png"))
+    response_range(os.path.join(ROOT, "doc", "response_range.png"))
     noise_density(os.path.join(ROOT, "doc", "noise_density.png"))
     bit_error_ratio(os.path.join(ROOT, "doc", "model_ber.png"))

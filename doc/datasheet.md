@@ -94,6 +94,10 @@ At slow the peaking is the TIA's own peak near 0.6 GHz, because the half's open-
 
 The receiver's response at every corner and temperature, extracted core (`make plots`, from `signoff sim signoff/basepeak.toml ac noise --corner typical,slow,fast`).
 
+![response at 12 and 250 uA](response_range.png)
+
+The response at slow with a 12 uA and a 250 uA mean, at -20, 27 and 85 C, extracted core (`make plots`, from the ac bench). At 250 uA the range source carries the light, the low cutoff moves up to about 0.66 MHz, and the balancing loop's bump near 2 MHz reaches about 2.7 dB, while the response above 10 MHz stays as at 12 uA.
+
 ![eye at typical](eye_typical.png)
 
 The eye at typical for PRBS7 at 1.25 Gb/s and 2 to 22 uA, extracted core (`make plots`, from the eye bench at typical).
