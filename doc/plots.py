@@ -42,43 +42,41 @@ def run_folder(bench, corner, temp):
     return os.path.join(RUNS, "small_signal", "spec", bench, "%s_temp_%d" % (corner, temp))
 
 
+STYLES = {-20: ":", 27: "-", 85: "--"}
+
+
+def plot_response(axes, folder, colour, style, label):
+    data = measure.read_columns(os.path.join(folder, "response.txt"), 2)
+    axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), color=colour, linestyle=style, linewidth=0.9, label=label)
+
+
+def finish_response(figure, axes, path, title, top, columns):
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("transimpedance (dBOhm)")
+    axes.set_title(title, fontsize=8)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.set_xlim(1e4, 1e10)
+    axes.set_ylim(40, top)
+    axes.legend(fontsize=6, ncol=columns, loc="lower center")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def response(path):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     colours = {"slow": "tab:blue", "typical": "tab:green", "fast": "tab:red"}
-    styles = {-20: ":", 27: "-", 85: "--"}
     for corner, temp in CONDITIONS:
-        data = measure.read_columns(os.path.join(run_folder("ac", corner, temp), "response.txt"), 2)
-        axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), color=colours[corner], linestyle=styles[temp],
-                      linewidth=0.9, label="%s %d C" % (corner, temp))
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("transimpedance (dBOhm)")
-    axes.set_title("Photocurrent to outp - outn, 12 uA mean, extracted core", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.set_xlim(1e4, 1e10)
-    axes.set_ylim(40, 75)
-    axes.legend(fontsize=6, ncol=3, loc="lower center")
-    figure.tight_layout()
-    figure.savefig(path)
+        plot_response(axes, run_folder("ac", corner, temp), colours[corner], STYLES[temp], "%s %d C" % (corner, temp))
+    finish_response(figure, axes, path, "Photocurrent to outp - outn, 12 uA mean, extracted core", 75, 3)
 
 
 def response_range(path):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    styles = {-20: ":", 27: "-", 85: "--"}
     for folder, mean, colour in (("slow_temp_%d", "12 uA", "tab:blue"), ("slow_imean_250u_temp_%d", "250 uA", "tab:orange")):
         for temp in (-20, 27, 85):
             run = os.path.join(RUNS, "small_signal", "spec", "ac", folder % temp)
-            data = measure.read_columns(os.path.join(run, "response.txt"), 2)
-            axes.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), color=colour, linestyle=styles[temp],
-                          linewidth=0.9, label="%s, %d C" % (mean, temp))
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("transimpedance (dBOhm)")
-    axes.set_title("Photocurrent to outp - outn, slow, 12 and 250 uA mean, extracted core", fontsize=8)
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.set_xlim(1e4, 1e10)
-    axes.set_ylim(40, 80)
-    axes.legend(fontsize=6, ncol=2, loc="lower center")
-    figure.tight_layout()
-    figure.savefig(path)
+            plot_response(axes, run, colour, STYLES[temp], "%s, %d C" % (mean, temp))
+    finish_response(figure, axes, path, "Photocurrent to outp - outn, slow, 12 and 250 uA mean, extracted core", 80, 2)
 
 
 def noise_density(path):
