@@ -59,7 +59,7 @@ The output offset at slow has a three sigma of 3.8 mV about its mean over the 40
 
 The crossed-corner records (`make record-crossed`, `make record-crossed-sweeps`) and the other records were run on the previous design, before the range source, and have not been run again. The datasheet gives them as they were.
 
-CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the planted faults) took 9 min 8 s of wall time on 8 cores. It was not timed on 2 cores.
+CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the planted faults) took 9 min 8 s and 13 min 22 s of wall time on 8 cores in two runs of the same design. It was not timed on 2 cores.
 
 ![eye at typical](doc/eye_typical.png) ![response over the corners](doc/response_corners.png)
 
