@@ -117,7 +117,7 @@ xmcpsink vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd
 xccp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * range source
-* long channel, so at a 12 uA mean it carries at most 42 uA (slow, -20 C), all taken by its sink,
+* long channel, so at a 12 uA mean it carries at most 53 uA (slow, -20 C), all taken by its sink,
 * and wide enough for the 300 uA that a clipped 400 uA swing asks for at typical
 xmr mr_drain hold mr_source vdd sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=28 ad=40.6 as=43.5 pd=288.1 ps=308.7
 * drawn as two 0.6 um segments, 0.4 to 0.5 kOhm with their heads, which bound its transconductance near 1.5 mS

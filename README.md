@@ -55,7 +55,7 @@ Every row of the specification is met. Three rows of the project's own are not, 
 
 The bandwidth at slow and 85 C, the low edge of the window, keeps 15% above the limit on the extraction. At fast and -20 C, the high edge, the first -3 dB crossing is 1.05 GHz. The extracted capacitance from pd and fbp to tia_p is 0.45 fF, of which about 0.3 fF comes from the contacts of the overload clamps, against the 2 fF allowed. pd and fbp couple to pdd and fbn by 0.80 fF and tia_p to tia_n by 1.80 fF, within the 1 and 2 fF budgets. At slow the peaking figure is the TIA's own peak near 0.6 GHz. At typical and fast the response rises at most 0.7 dB. At a 250 uA mean the balancing loop's bump near 1 MHz reaches 2.7 to 3.2 dB (ac bench at imean = 250u, highest at typical and fast at 85 C), which no row judges, and the bandwidth there is 0.727 to 1.002 GHz.
 
-The output offset at slow has a three sigma of 3.8 mV about its mean over the 40 samples. At a 12 uA mean the range source carries 10 to 42 uA, all of it in its 80 uA sink, and its cascode passes at most 0.17 uA to pd (schematic operating points at every corner and both temperature ends). The step on the hold node when freeze is released is 4 to 8 mV.
+The output offset at slow has a three sigma of 3.8 mV about its mean over the 40 samples. At a 12 uA mean the range source carries 11 to 53 uA, all of it in its 80 uA sink, and its cascode passes at most 0.17 uA to pd (schematic operating points at every corner and both temperature ends). The step on the hold node when freeze is released is 4 to 8 mV.
 
 The crossed-corner records (`make record-crossed`, `make record-crossed-sweeps`) and the other records were run on the previous design, before the range source, and have not been run again. The datasheet gives them as they were.
 

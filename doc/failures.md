@@ -182,7 +182,7 @@ What failed: a pfet_01v8 range source (W 40 um, L 0.25 um, about 1 kOhm to vdd) 
 
 Cause: at slow and -20 C the hold node rests at 0.53 to 0.64 V at a 12 uA mean, only 0.4 to 0.5 V above the level where the OTA's output loses its gain (0.1 to 0.15 V). Any source that is off at 12 uA must reach 200 uA or more inside that span, and a PMOS at 1.62 V and -20 C needs 1.2 to 1.4 V of gate drive for it.
 
-Fix: the range source is allowed to conduct at low light, and a 100 uA sink on its drain takes that current, so it reaches pd only through its cascode and only beyond the sink's current. At a 12 uA mean it carries 10 to 42 uA, all in the sink, and its cascode passes at most 0.17 uA (schematic op runs at every corner and both temperature ends). The trials below led there.
+Fix: the range source is allowed to conduct at low light, and an 80 uA sink on its drain takes that current, so it reaches pd only through its cascode and only beyond the sink's current. At a 12 uA mean it carries 11 to 53 uA, all in the sink, and its cascode passes at most 0.17 uA (schematic op runs at every corner and both temperature ends). The trials below led there.
 
 ## Follower's body effect let the supply reach Mc
 
