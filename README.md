@@ -57,7 +57,7 @@ The bandwidth at slow and 85 C, the low edge of the window, keeps 15% above the 
 
 The output offset at slow has a three sigma of 3.8 mV about its mean over the 40 samples. At a 12 uA mean the range source carries 11 to 53 uA, all of it in its 80 uA sink, and its cascode passes at most 0.17 uA to pd (schematic operating points at every corner and both temperature ends). The step on the hold node when freeze is released is 4 to 8 mV.
 
-The crossed-corner records (`make record-crossed`, `make record-crossed-sweeps`) and the other records were run on the previous design, before the range source, and have not been run again. The datasheet gives them as they were.
+At the 16 crossed corners and three temperatures the range stays beyond 300 uA and the bandwidth at 0.725 GHz or more, the supply row misses at the four high-rc crossings at -20 C (9.6 uA/V at the worst), the overload rows at 17 of 32 points, and the balancing loop's phase margin at 250 uA reads 59.6 deg at one point (datasheet, Crossed corners of the present design). The rest of the crossed-corner records and the other records were run on the previous design and have not been run again. The datasheet gives them as they were.
 
 CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the planted faults) took 9 min 8 s and 13 min 22 s of wall time on 8 cores in two runs of the same design. It was not timed on 2 cores.
 

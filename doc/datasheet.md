@@ -134,7 +134,26 @@ The drawn core holds both TIA halves and balance_gm in 100.0 by 83.2 um (`make l
 
 ## Records
 
-These sweeps are too long for CI. They run once with `make records` (records/records.toml, the same receiver with the extracted core), and their logs go to build/records. The figures below come from that run on the previous design, before the range source, the cascoded balancing sources, the overload clamps and the TIA with RF at 4.2 kOhm, and the sweeps have not been run again on the present design. The balancing range and the supply and overload figures of the present design are in the electrical characteristics above.
+These sweeps are too long for CI. They run once with `make records` (records/records.toml, the same receiver with the extracted core), and their logs go to build/records. The first table below is of the present design. The others come from that run on the previous design, before the range source, the cascoded balancing sources, the overload clamps and the TIA with RF at 4.2 kOhm, and the sweeps have not been run again on the present design. The balancing range and the supply and overload figures of the present design are in the electrical characteristics above.
+
+### Crossed corners of the present design
+
+The new rows ran at the 16 crossings of records/crossed_corners.toml (ss, ff, sf and fs at 1.62 and 1.98 V with high and low resistance and capacitance), at -20, 27 and 85 C, with `signoff sim records/crossed.toml supply loop ac balance_range overload --corner ...` on the present design (extracted core, the other blocks schematic). The rest of `make record-crossed` and `make record-crossed-sweeps` has not been run on it.
+
+| Figure | Worst over the crossings | Where | Worst in CI | Limit |
+|---|---|---|---|---|
+| Largest mean with the offset within 5 mV | beyond 300 uA at all 48 points | | beyond 300 uA | at least 250 uA |
+| Balancing loop phase margin, 250 uA mean | 59.6 deg, the one point below 60 | fs, 1.98 V, high rc, 85 C | 61.0 deg | at least 60 deg |
+| Low cutoff, 250 uA mean | 1.08 MHz | fs, 1.98 V, low rc, 85 C | 1.03 MHz | at most 2 MHz |
+| Supply sensitivity, 1 to 500 MHz | 9.6 uA/V, above 5 uA/V at 4 of 48 points | sf, 1.62 V, high rc, -20 C | 6.4 uA/V | at most 5 uA/V |
+| Overload, PRBS7 from 2 to 402 uA | 64 errors, eye -7.2 mV, 17 of 32 points miss | ss, 1.62 V, high rc, 85 C | 64 errors | no errors, at least 10 mV |
+| Bandwidth, 12 uA mean | 0.725 GHz | ff, 1.62 V, high rc, 85 C | 0.750 GHz | at least 0.65 GHz |
+| Peaking, 12 uA mean | 2.11 dB | ss, 1.98 V, high rc, 85 C | 2.10 dB | at most 3 dB |
+| Mid-band transimpedance | 69.0 dBOhm | ss, 1.62 V, low rc, -20 C | 69.3 dBOhm | at least 60 dBOhm |
+| Balancing loop phase margin, 12 uA mean | 83.0 deg | sf, 1.62 V, high rc, -20 C | 86.6 deg | at least 60 deg |
+| TIA loop phase margin | 25.4 deg | ss, 1.98 V, high rc, -20 C | 26.9 deg | recorded |
+
+The supply sensitivity misses at the high-rc crossings at -20 C, and the overload at every high-rc crossing and at ss, 1.62 V, low rc, 85 C, which matches the misses in CI. The balancing loop's phase margin at 250 uA, 1 deg above its limit in CI, falls 0.4 deg below it at one crossing. The bandwidth keeps 6% above the 0.683 GHz that the design aims for after the macro is drawn.
 
 ### Test mode over mismatch
 
