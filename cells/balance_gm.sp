@@ -73,7 +73,7 @@ xswitchp out freeze_d hold vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1
 * 24 x 24 um, about 1.2 pF
 xch hold vdd sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 * 1200 um2 of pmos gate at the mim, depleted while hold is high and inverted as it falls, so the
-* loop's gain constant drops about fourfold where the range source takes over
+* loop's gain constant drops where the range source takes over
 xchmos vdd hold vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
 * balance source
@@ -109,7 +109,7 @@ xreplicasink4 replica_foot vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1
 xreplicasink5 replica_foot vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gate for mc and md
-* 27 kOhm at 10 uA and a diode at the cascodes' current density hold mc's drain about 0.25 V below its source
+* about 25 kOhm at 10 uA and a diode at the cascodes' current density hold mc's drain about 0.25 V below its source
 xrcp vdd vcp_top vss sky130_fd_pr__res_high_po w=0.35 l=24
 xmcp vcp vcp vcp_top vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcpsink vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -118,9 +118,9 @@ xccp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * range source
 * long channel, so at a 12 uA mean it carries at most 53 uA (slow, -20 C), all taken by its sink,
-* and wide enough for the 300 uA that a clipped 400 uA swing asks for at typical
+* and wide enough, with its resistor, for a range beyond 300 uA at every corner
 xmr mr_drain hold mr_source vdd sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=28 ad=40.6 as=43.5 pd=288.1 ps=308.7
-* drawn as two 0.6 um segments, 0.4 to 0.5 kOhm with their heads, which bound its transconductance near 1.5 mS
+* drawn as two 0.6 um segments, 0.4 to 0.5 kOhm with their heads, which bound its transconductance
 xrmr vdd mr_source vss sky130_fd_pr__res_high_po w=2.85 l=1.2
 * 80 uA sink, so the range source reaches pd only beyond that and stays off pd and silent at low light
 xbleed mr_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9

@@ -238,3 +238,27 @@ What failed: three slips of the range source were tried as a planted fault caugh
 Cause: the drawing places the range source, its resistor and the right-hand column from the present sizes, and a smaller device leaves straps that no longer land. The range source has a wide margin once its resistor is 0.47 kOhm.
 
 Fix: none yet. The fault stays in signoff/pending.
+
+## Range source's resistor weaker when drawn
+
+What failed: with the range source's resistor at w 1.41 um and l 1.2 um, the extracted core cancelled only 210 uA at slow and 85 C (230 to 241 uA with an 80 uA sink reduced to 60 uA), against 290 uA on the schematic (balance_range bench, scratch runs).
+
+Cause: layout/core.py draws every resistor as at least two segments, so a 1.2 um resistor gets a second pair of heads. At w 1.41 um the heads dominate, and the drawn resistor is 0.93 kOhm at slow against 0.62 kOhm for one piece.
+
+Fix: the resistor is w 2.85 um, 0.47 kOhm as drawn, laid flat beside the replica chain. The extracted range is beyond 300 uA at every corner and temperature. The cell's comment gives the drawn value, since the schematic's single piece reads lower.
+
+## Balancing loop phase margin at 250 uA after the TIA change
+
+What failed: with RF at 4.2 kOhm and the range source at W 280 um, the loop read 55 deg at a 250 uA mean at fast and 85 C (schematic core), below 60 deg at six of nine points.
+
+Cause: the loop's gain constant grows with RF, by about 3 dB, and the wider range source has more transconductance.
+
+Fix: the MOS capacitor on hold was doubled to 1200 um2, which gave 67.7 deg on the schematic and 61.0 deg on the extracted core (fast, 85 C), with 59.6 deg at one crossed corner. The margin is thin.
+
+## Doubled output capacitor fault not drawable
+
+What failed: the planted fault that doubled each half's output MIM (13 x 10 or 6.5 x 20 um) made layout/core.py draw vias across the output risers, and the extraction shorted tia_p, tia_n and vss, so the bandwidth row would have failed for the wrong reason.
+
+Cause: the new bank leaves the output capacitors only their own footprint.
+
+Fix: the circuit fault is now a buffer whose followers are entered at a tenth of their width, which the model agreement row catches (22% at fast against 10%). The buffer is not drawn, so the fault needs no layout.
