@@ -7,9 +7,8 @@ vsupply vdd 0 {vdd}
 
 .control
 save outp outn xdut.xcore.xbalance_hold
-* a 100 ps step limit lets the settling square wave run in large steps, and moves the eye at typical by 5 to 7% against a 50 ps limit
 * the saved part starts eleven patterns before the judged ones, for the post's drift figures
-tran 2p 5.6u 4.16u 100p
+tran 2p 3.36u 1.92u 100p
 let vdiff = v(outp) - v(outn)
 let hold = v(xdut.xcore.xbalance_hold)
 set wr_singlescale

@@ -18,7 +18,7 @@ def main():
     bits = prbs.pattern()[len(prbs.prbs7()):]
     delay, opening, errors = measure.eye(time, output, bits, start, prbs.UNIT_INTERVAL)
 
-    # hold is averaged over whole periods, since the square wave ripples it within each
+    # hold is averaged over whole periods, since the pattern ripples it within each
     last = measure.window_mean(time, hold, settled - period, settled)
     earlier = measure.window_mean(time, hold, settled - (DRIFT_PERIODS + 1) * period,
                                   settled - DRIFT_PERIODS * period)
@@ -28,7 +28,7 @@ def main():
     print("eye_mv = %.4f" % (opening * 1e3))
     print("errors = %d" % errors)
     print("eye_delay_ps = %.1f" % (delay * 1e12))
-    print("settle_us = %.3f" % (start * 1e6))
+    print("settle_us = %.4f" % (start * 1e6))
     print("hold_v = %.4f" % hold[-1])
     print("hold_drift_mv = %.3f" % ((last - earlier) * 1e3))
     print("hold_drift_window_us = %.3f" % (DRIFT_PERIODS * period * 1e6))

@@ -7,11 +7,10 @@ LOW = 2e-6
 HIGH = 22e-6
 EDGE = 80e-12 / 0.6   # 80 ps from 20 to 80 %, taken as a straight ramp
 
-# overload levels, and the square periods and patterns that settle the balancing loop first
+# overload levels, and the patterns that settle the balancing loop first
 OVERLOAD_LOW = 2e-6
 OVERLOAD_HIGH = 402e-6
-SETTLE_PERIODS = 40
-SETTLE_PATTERNS = 12
+SETTLE_PATTERNS = 30
 
 
 def prbs7(length=127, seed=0x7F):
@@ -30,13 +29,12 @@ def pattern():
 
 
 def settle_bits():
-    """Square periods a pattern long, with the pattern's count of ones, then whole patterns.
+    """Whole patterns ahead of the judged ones.
 
-    The square wave brings the loop near its state in large time steps. The clipped zero level
-    makes the loop's settled state depend on the pattern, so patterns finish the settling.
+    The loop settles on the pattern itself, because a square wave of the same mean leaves the
+    hold node tens of millivolts from where the pattern holds it once the levels clip.
     """
-    ones = sum(prbs7())
-    return ([1] * ones + [0] * (len(prbs7()) - ones)) * SETTLE_PERIODS + prbs7() * SETTLE_PATTERNS
+    return prbs7() * SETTLE_PATTERNS
 
 
 def overload_pattern():

@@ -33,16 +33,10 @@ def test_committed_light_sources_are_current(write, name):
         assert committed.read() == stream.getvalue()
 
 
-def test_settling_square_has_the_pattern_mean_and_period_and_ends_with_patterns():
+def test_settling_is_whole_patterns():
     bits = prbs.settle_bits()
-    period = len(prbs.prbs7())
-    square = bits[:prbs.SETTLE_PERIODS * period]
-    assert len(bits) == (prbs.SETTLE_PERIODS + prbs.SETTLE_PATTERNS) * period
-    for start in range(0, len(square), period):
-        assert square[start:start + period] == square[:period]
-    assert sum(square[:period]) == sum(prbs.prbs7())
-    assert square[0] == 1 and square[period - 1] == 0
-    assert bits[len(square):] == prbs.prbs7() * prbs.SETTLE_PATTERNS
+    assert len(bits) == prbs.SETTLE_PATTERNS * len(prbs.prbs7())
+    assert bits == prbs.prbs7() * prbs.SETTLE_PATTERNS
 
 
 def test_overload_source_holds_both_levels_and_ends_with_the_pattern():
