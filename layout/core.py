@@ -912,6 +912,28 @@ hwire(MET2, junction_y, bleed_drain_x - 0.16, mr_spine, 0.32)
 bleed_tap = bleed_bar - 0.65
 tap_strip(bleed_tap - 0.2, mr_bottom, bleed_tap + 0.2, bleed_top, "p")
 
+# accumulation capacitor right of the range source, in its own well on vss
+cmr = gm["xcmr"]
+finger_a = cmr["w"] / cmr["nf"]
+cap_right = mr_right + 3.4 + finger_a
+with frame(cap_right, mr_bottom, 90):
+    placed_a, cap_length = finger_row(0, 0, finger_a, finger_items(cmr), "p")
+    end_caps(placed_a, 0, finger_a, top=False)
+    gate_bar(placed_a, finger_a, finger_a + 0.385, 0.1)
+    cap_strips = [world(p["x"], 0)[1] for p in placed_a if p["kind"] == "s"]
+cap_top = mr_bottom + cap_length
+cap_bar = cap_right - finger_a - 0.385
+strap_y = min((y for y, net in mr_strips if net == mr_drain), key=lambda y: abs(y - (mr_bottom + cap_top) / 2))
+mcon(cap_bar, strap_y)
+via1(cap_bar, strap_y)
+via1(mr_right - 0.6, strap_y)
+hwire(MET2, strap_y, mr_right - 0.76, cap_bar + 0.16, 0.32)
+cap_tap = cap_right + 0.6
+tap_strip(cap_tap - 0.2, mr_bottom, cap_tap + 0.2, cap_top, "n")
+for y in cap_strips:
+    hwire(MET1, y, cap_right - 0.2, cap_tap)
+box(NWELL, cap_bar - 0.5, mr_bottom - 0.3, cap_tap + 0.5, cap_top + 0.3)
+
 # md, replica and range source resistors, vdd heads on one line
 rmd, rreplica, rmr = gm["xrmd"], gm["xrreplica"], gm["xrmr"]
 bank_top = -13.8
@@ -1307,6 +1329,8 @@ vwire(MET2, vss_spine, ring_bottom, source_y, 0.32)
 vwire(MET2, bleed_vss_x, ring_bottom, bleed_strips[-1][0], 0.32)
 vwire(MET1, bleed_tap, ring_bottom, bleed_top - 0.2)
 via1(bleed_tap, ring_bottom)
+vwire(MET1, cap_tap, ring_bottom, mr_bottom + 0.5)
+via1(cap_tap, ring_bottom)
 
 tap_x = sink_right + 0.4
 tap_strip(tap_x, sink_y, tap_x + 0.4, sink_y + length_k, "p")
