@@ -124,8 +124,8 @@ xmr mr_drain hold mr_source vdd sky130_fd_pr__pfet_01v8 w=280 l=0.5 nf=28 ad=40.
 xrmr vdd mr_source vss sky130_fd_pr__res_high_po w=2.85 l=1.2
 * 80 uA sink, so the range source reaches pd only beyond that and stays off pd and silent at low light
 xbleed mr_drain vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-* accumulation capacitor, about 0.5 pF in its own well on vss, so less of vdd's pull on the
-* range source's drain junction reaches pd through the range cascode's strips
+* accumulation capacitor in its own well on vss, 0.2 pF with mr_drain near vss and 0.5 pF above 0.8 V,
+* so less of vdd's pull on the range source's drain junction reaches pd through the range cascode's strips
 xcmr vss mr_drain vss vss sky130_fd_pr__pfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * hides the source's large drain from pd, and its gate level stops it conducting from pd into the sink
 xmrc pd vcr mr_drain vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=20.58 ps=30.87

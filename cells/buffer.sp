@@ -1,13 +1,17 @@
 .subckt buffer inp inn outp outn vbn vbp vdd vss
 
 * gate shifts
-* one 10 uA vbp unit through 20 kOhm lifts each follower's gate about 0.2 V above its tia output,
-* so the outputs rest about 0.35 V above vss and can follow an overloaded zero that far down
-xshiftsourcep gatep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xshiftsourcen gaten vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 15 uA from vbp into 20 kOhm lifts each follower's gate about 0.24 V above its tia output, so the
+* outputs rest 0.3 V or more above vss and an overloaded zero does not clip at the sinks first
+xshiftsourcep gatep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xshiftsourcen gaten vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrshiftp gatep inp vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrshiftn gaten inn vss sky130_fd_pr__res_high_po w=0.35 l=20
-* about 1 pF across each resistor carries the signal above 10 MHz, bottom plate on the gate side
+* 338 kOhm to vss trims the dc gain to the capacitive divider's, so the code steps of the test mode
+* see the mid-band gain
+xrtrimp gatep vss vss sky130_fd_pr__res_high_po w=0.35 l=338
+xrtrimn gaten vss vss sky130_fd_pr__res_high_po w=0.35 l=338
+* about 1 pF across each resistor carries the signal above 8 MHz, bottom plate on the gate side
 xcshiftp inp gatep sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcshiftn inn gaten sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

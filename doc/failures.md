@@ -202,18 +202,18 @@ Fix: both range cascodes take their gate from vcr, a replica of the TIA's input 
 
 ## Overload errors
 
-What failed: on the schematic core the overload bench (PRBS7 from 2 to 402 uA after the loop settles) gave errors at slow at both temperature ends, with an eye that is open (13 to 16 mV) but not centred on zero, and none at typical and fast. On the extracted core (`signoff run signoff/basepeak.toml`) it reads 56 and 64 errors at slow (eye 1.2 and -7.2 mV at -20 and 85 C) and 8 and 16 errors at typical (eye 134 and 61 mV), with the loop settled (hold moves less than 1 mV over the judged patterns). Fast reads no errors (eye 375 and 400 mV).
+What failed: the overload bench (PRBS7 from 2 to 402 uA after the loop settles) read 56 and 64 errors at slow (eye 1.2 and -7.2 mV at -20 and 85 C) and 8 and 16 errors at typical on the extracted core. Fast read none.
 
-Cause: the loop centres the mean of the outputs, and the mean lies on the eye's centre only while the two levels clip alike. At slow the cascode lets tia_p fall only about 0.2 V below rest, while it rises 0.5 V or more, so the zero level is flat at about -150 mV and the ones spread from about -60 to 420 mV after long runs of zeros. At slow and -20 C the loop also nears its limit (hold at 0.12 V).
+Cause: the followers' outputs rested about 0.15 V above vss at slow, so an overloaded zero clipped where the sinks left saturation, about 0.14 V below rest, while ones rose 0.3 to 0.55 V. The loop centres the mean of outp and outn, so it drove the balancing current to about 350 uA against the 202 uA mean. During zeros that pushed pd to 1.1 V and tia_p to 0.07 V, and the first one after a run of zeros came out below zero. The settling square wave of the bench hid part of this, because it left hold 20 to 70 mV below the level that the pattern holds it at. With the pattern itself settling the loop, slow still read 72 to 96 errors on the schematic core.
 
-Fix: not found yet. The attempts, all on the schematic core with the range source above:
+Fix: each follower's gate is lifted 0.17 to 0.28 V above its tia output by a 10 uA vbp unit into 20 kOhm, bypassed by 1 pF. The outputs then rest 0.27 to 0.44 V above vss, an overloaded zero no longer clips before the TIA does, and the bench reads no errors and a 219 to 662 mV eye at every corner and both temperature ends (`signoff sim signoff/basepeak.toml overload`, extracted core, schematic buffer). The bench settles on 30 whole patterns. Attempts on the way:
 
-- Clamps across RF (minimum lvt diodes in both directions): at W 1 um typical went from 14 and 24 errors to none, and slow read 32 and 47 errors. At W 2 um slow read 16 and 16 errors and the bandwidth at fast and -20 C fell to 0.78 GHz. At W 4 um slow and -20 C read no errors, slow and 85 C 16 errors, and fast and -20 C fell to 0.73 GHz. W 1 um is kept, for typical.
+- Clamps across RF (W 1, 2, 4 and 8 um, in both directions and in the zero direction only): the eye opened to 103 mV with W 8 in the zero direction, but it stayed off zero and errors remained. W 1 is kept for typical.
 - A limiter of two lvt diodes between the midpoints of the split low-pass resistors: no change, since the outputs' difference stays below its knee.
-- Longer settling (60 square periods and 16 patterns): typical needs it once the hold capacitance grew, and slow keeps its errors with it.
-- The previous TIA (RF 2.9 kOhm) read 24 errors at slow and 85 C, so the larger RF is not the cause there.
-
-The overload_function and overload_eye rows stay in signoff/pending with these figures. The extraction adds about 0.3 fF from fbp to tia_p at the clamps' contacts, and the clamps' knee moves with the drawn devices, which may explain the typical misses there; this was not traced.
+- A fixed balancing current at slow and 85 C read eyes of 414, 290 and 109 mV (the last with errors) at 230, 260 and 290 uA, so a source that saturates just above the 250 uA range would need a window far narrower than the process spread.
+- Native followers (nfet_03v3_nvt) rest about 0.6 V higher, and on the schematic core the bench read no errors and a 454 to 596 mV eye at slow. The specification's device set does not include them, and their 0.70 to 0.78 V outputs starved the balancing pair's tail at slow and -20 C, where the low cutoff fell below 10 kHz.
+- Native followers with the low-pass tapped 0.35 V lower across a resistor below each output: the offset row fell to 6 of 40 samples, because the taps' I R mismatch lies outside the loop.
+- A 2.1 kOhm resistor between each follower and its output, bypassed by 2 pF: offset and overload passed, but the low-pass's 20 kOhm load on the resistor took 0.8 dB off the mid-band transimpedance and raised peaking to 2.36 dB.
 
 ## Larger RF against overload
 
@@ -225,19 +225,21 @@ Fix: the clamps across RF above. RF 3.5 kOhm was also tried (typical clean witho
 
 ## Supply sensitivity of the extracted core at slow and -20 C
 
-What failed: the supply row reads 6.38 uA/V at slow and -20 C, at 500 MHz, on the extracted core. The other eight points read 2.9 to 5 uA/V, and the schematic core read 4.1 uA/V or less everywhere.
+What failed: the supply row read 6.38 uA/V at slow and -20 C, at 500 MHz, on the extracted core, against 4.1 uA/V or less on the schematic core.
 
-Cause: not traced. A figure that grows toward 500 MHz points to about 2 fF more capacitance from vdd (or from a node that follows it) to one input than to the other. The extraction gives pd 9.7 fF of wiring and pdd 10.2 fF, and the clamps' contacts differ a little between the halves' surroundings.
+Cause: the range cascode's interleaved strips put 1.23 fF from pd to mr_drain in the extraction, where the dummy cascode's strips put the same coupling from pdd to vss. At a 12 uA mean mr_drain follows vdd above 100 MHz through the range source's large drain junction to its vdd well. Setting that one coupling to zero in the extracted netlist gave 4.37 uA/V.
 
-Fix: none yet. The row stays in signoff/pending.
+Fix: an accumulation capacitor (PMOS W 8 L 8, gate on mr_drain, its own well on vss) keeps mr_drain quiet. The drawn core reads 4.64, 3.61 and 3.25 uA/V at slow and -20, 27 and 85 C. At a 250 uA mean, where the range cascode conducts slightly into triode, the capacitor lowers the extracted bandwidth from 0.727 to 0.714 GHz at slow and 85 C and from 1.002 to 0.815 GHz at fast and -20 C. No row judges that bandwidth.
+
+At sf, 1.62 V, high rc and -20 C the bleed is near its limit at a 12 uA mean, the range cascode conducts 0.18 uA, and the supply figure there read 9.6 uA/V. The capacitor brings it to about 5.9 uA/V in an edited extraction, and a larger bleed (100 or 120 uA) to 5.6 to 5.8 uA/V, against 3.5 uA/V on the schematic core. That crossed corner stays above the row's 5 uA/V.
 
 ## Planted fault for the range source not drawn
 
-What failed: three slips of the range source were tried as a planted fault caught by balance_range. A range source entered at W 28 or 140 um, or its resistor at w 0.35 um, made layout/core.py draw a core whose extraction shorted vdd to vss or lost the hold net. A sink at L 0.25 um instead of 1 um took about four times its current, but the range source still covered 300 uA at slow.
+What failed: three slips of the range source were tried as a planted fault caught by balance_range. A range source entered at W 28 or 140 um, at L 2 um, or its resistor at w 0.35 um or l 6 um made layout/core.py draw a core whose extraction shorted two ports or lost the hold net. A sink at L 0.25 or 0.15 um instead of 1 um took several times its current, but the range source still covered 295 uA or more at slow. A range cascode of W 1.68 um shorted pd to the substrate.
 
 Cause: the drawing places the range source, its resistor and the right-hand column from the present sizes, and a smaller device leaves straps that no longer land. The range source has a wide margin once its resistor is 0.47 kOhm.
 
-Fix: none yet. The fault stays in signoff/pending.
+Fix: both range cascodes at W 4 um instead of 20 um draw cleanly and cap the range at 175 to 200 uA at slow, so balance_range catches them (tests/faults/range_cascode_narrow.patch).
 
 ## Range source's resistor weaker when drawn
 
