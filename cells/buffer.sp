@@ -1,8 +1,8 @@
 .subckt buffer inp inn outp outn vbn vbp vdd vss
 
 * gate shifts
-* 15 uA from vbp into 20 kOhm lifts each follower's gate about 0.24 V above its tia output, so the
-* outputs rest 0.3 V or more above vss and an overloaded zero does not clip at the sinks first
+* 15 uA from vbp into 20 kOhm lifts each follower's gate about 0.25 V above its tia output, so the
+* outputs rest 0.29 to 0.51 V above vss and an overloaded zero does not clip at the sinks first
 xshiftsourcep gatep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xshiftsourcen gaten vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrshiftp gatep inp vss sky130_fd_pr__res_high_po w=0.35 l=20

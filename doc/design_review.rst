@@ -357,3 +357,145 @@ The changed balancing source (an earlier candidate, in which a source follower l
      - offset bench's md_drop_dark_mv; noise row.
 
 Checked and found sound in the range source: the loop's gain rises smoothly from the dark to 250 uA with no dip at the handover, the cascode costs only about 9 mV of hold at 250 uA at slow, start-up and power-up with light present have no latched state, and the new devices add little noise at a 3 uA mean.
+
+Review of the overload and supply changes
+-----------------------------------------
+
+Once the range source had landed, the overload rows still failed at slow and typical and the supply row at slow and -20 C. The first candidate fix (native followers with the balancing low-pass tapped 0.35 V lower across a resistor under each output, and an accumulation capacitor on the range source's drain) was reviewed against the specification alone, with small decks of the buffer and the range branch. The candidate then changed as the fixes say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 48
+     - With the low-pass on taps below the outputs, the taps' I R mismatch (4% resistor and 1.1 to 1.4% sink sigma) lies outside the loop, which gives a 3 sigma output offset of 43 to 54 mV at slow.
+     - serious
+     - The low-pass stays on outp and outn. A scratch run of the candidate read 6 of 40 samples within 5 mV.
+     - offset row (40 samples at slow) and its stretch row.
+   * - 49
+     - nfet_03v3_nvt is not in the specification's device set.
+     - serious
+     - The followers stay nfet_01v8_lvt, and their gates are lifted instead (cases 56 to 69).
+     - every netlist uses nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1 only.
+   * - 50
+     - The accumulation capacitor helps only while the range cascode is off. At sf, 1.62 V, -20 C the bleed is near its limit, the cascode conducts 0.18 uA, and mr_drain's supply ripple still reaches pd.
+     - moderate
+     - Not fixed. The crossed corner read 9.6 uA/V before and about 5.9 uA/V with the capacitor in an edited extraction (doc/failures.md).
+     - supply bench at the crossed corners (`make record-crossed`).
+   * - 51
+     - With 0.75 V native outputs the balancing pair's tail has about 0.27 V at slow and -20 C.
+     - moderate
+     - The lifted lvt followers rest at 0.25 to 0.49 V, which leaves the tail 0.37 V or more (ac bench's op at slow and -20 C).
+     - ac and loop benches at slow and -20 C (low cutoff and phase margin).
+   * - 52
+     - The sinks below the tap resistors have least room at fast and 85 C, and the taps still clip on every overloaded zero.
+     - moderate
+     - Dropped with the taps. The sinks stay on the outputs.
+     - overload rows at every corner and both temperature ends.
+   * - 53
+     - The tap resistor (w 0.35, l 2.7) is 3.2 to 4.1 kOhm over the corners, not 2.7 kOhm.
+     - minor
+     - Dropped with the taps.
+     - none needed.
+   * - 54
+     - The accumulation capacitor is 0.21 pF at 0 V and 0.5 pF only above 0.8 V, and at the range source's handover it can cost phase margin.
+     - minor
+     - Kept, and its comment gives the spread. A sweep of the mean from 40 to 160 uA read a balancing phase margin of 62.5 to 68.7 deg at slow and fast, with no dip at the handover.
+     - loop bench with `--at imean=40u,60u,80u,100u,120u,160u` at slow and fast (a record, not a row).
+   * - 55
+     - A native buffer needs thick-oxide layers and spacings that the drawing scripts do not have.
+     - minor
+     - Dropped with the native devices.
+     - none needed.
+
+Review of the gate lift
+-----------------------
+
+The final candidate keeps the lvt followers and lifts each follower's gate above its tia output with a vbp current into a resistor bypassed by a MIM. It was reviewed against the specification alone, with small decks of the buffer, the range branch and a hand model of the balancing loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 56
+     - The lift network passes 0.992 of tia_p at dc and 0.943 above 10 MHz, so the buffer's dc gain sits 8% above its mid-band gain and the test mode, which steps codes at dc, reads 6.9 to 7.2% at fast.
+     - serious
+     - A 338 kOhm resistor from each gate to vss trims the dc gain to the capacitive divider's (a compensated divider). The test mode then reads 1.6% or less.
+     - testmode rows at every corner and both temperature ends.
+   * - 57
+     - The supply row has little margin, and the lift sources hang from vdd.
+     - serious
+     - A 10 uA lift moved the supply figure at fast and -20 C by less than 0.01 uA/V against the unlifted buffer. The row misses at fast (5.41 uA/V at -20 C) because the accumulation capacitor removed a pickup at pd that had cancelled another at fast, and it stays in signoff/pending (doc/failures.md).
+     - supply row at every corner and temperature; the drawn buffer is not built yet.
+   * - 58
+     - The accumulation capacitor may cut the balancing loop's phase margin just past the range source's handover.
+     - moderate
+     - The sweep of case 54 read 62.5 deg or more from 40 to 160 uA at slow and fast.
+     - loop bench sweep (a record).
+   * - 59
+     - The capacitor, seen through the range cascode in triode, lowers the bandwidth at high means (1.002 to 0.815 GHz at fast and -20 C at 250 uA).
+     - moderate
+     - Accepted, because no row judges the bandwidth at 250 uA. The extracted core reads 0.714 GHz at slow and 85 C at 250 uA.
+     - ac bench at 250 uA (balance_cutoff_range prints bw_ghz at that mean).
+   * - 60
+     - At slow and -20 C the sinks keep 95% of their current only down to 0.15 V, so a 0.27 V output leaves zeros 0.12 V of room.
+     - moderate
+     - The lift current is 15 uA, so the outputs rest 0.29 V above vss at slow and -20 C (0.51 V at fast and 85 C). The overload eye there is 190 mV with ones 47 mV above the slicer.
+     - overload rows at slow and -20 C.
+   * - 61
+     - The low cutoff at 250 uA could reach the 2 MHz limit.
+     - moderate
+     - It reads 1.0 MHz or less at every corner and temperature.
+     - balance_cutoff_range row.
+   * - 62
+     - The lift source leaves saturation when a tall one lifts the gate above 1.38 V at slow.
+     - minor
+     - Accepted. The gate droops about 20 mV over a run of seven ones, small against the overload eye.
+     - overload rows.
+   * - 63
+     - The hold column of the plan's table does not give 12 uA through Mc and Mr as drawn.
+     - minor
+     - The balancing current is the loop's, including the range source's share below its bleed. The offset bench prints Mc's and Md's real drops.
+     - offset bench.
+   * - 64
+     - The lift network adds 106 to 124 uV rms per output from 1 MHz to 1 GHz, mostly below 8 MHz.
+     - minor
+     - Accepted. The noise row reads 0.244 uA at worst (typical, 85 C).
+     - noise row.
+   * - 65
+     - The lift mismatch (5 mV sigma) is nulled by the loop, which then needs time to settle in the offset run.
+     - minor
+     - The offset bench settles as before, and 40 of 40 samples read within 5 mV.
+     - offset row.
+   * - 66
+     - The overload bench starts at the pattern's operating point and never acquires from another mean.
+     - minor
+     - Accepted. The overload rows judge the settled state, as the row says.
+     - none.
+   * - 67
+     - Before vbp arrives the lift sources can drive both gates high and the outputs near 1.1 V, which turns the balancing pair off.
+     - minor
+     - Nothing latches. Start-up reads 0.44 us.
+     - startup row.
+   * - 68
+     - Power at typical rises with the lift.
+     - minor
+     - The lift costs 54 uW.
+     - power row.
+   * - 69
+     - The lift resistors and capacitors double the buffer's area.
+     - minor
+     - Accepted. The buffer is drawn with the macro.
+     - not built yet (the buffer is not drawn).
+
+Checked and found sound in the gate lift: the balancing pair's tail headroom (0.19 V needed against 0.37 V at slow and -20 C), the followers' drain headroom, the shelf's phase dip (1.5 deg near 8 MHz, far above the loop's crossover), the offset row (the lift mismatch is inside the loop), the MIM's bottom plate on the gate side, the vss well island, and start-up.

@@ -1,17 +1,17 @@
 # basepeak
 
-basepeak is the receiver front end of a 1.25 Gb/s short-reach optical link on SKY130, built from 1.8 V devices on one 1.62 to 1.98 V supply. A slow on-chip photodiode, whose own bandwidth is 0.45 GHz, drives an under-damped shunt-feedback transimpedance amplifier (TIA). The TIA's damping factor is set near its floor, so its peaking lifts the response where the photodiode rolls off, and the receiver reaches 0.65 GHz and more with no equalizer. Each TIA half takes part of its current from a PMOS source on the bias line, which does not follow the supply, so its natural frequency spreads less over the corners. A matched TIA half on a dummy photodiode makes the output pseudo-differential. A DC-balancing loop cancels the mean photocurrent from the dark to 300 uA: a small source (Mc) carries the first tens of uA, and a wide, degenerated range source (Mr) takes over as the loop's hold node falls. A sink on the range source's drain and a cascode whose gate follows the TIA's input level keep it off pd at low light, and both inputs draw their balancing current through matched cascodes, so the supply reaches the input at 5 uA/V or less. Low-threshold source followers drive the data-recovery sampler, and a switched test-current injector with a small sequencer lets a production tester measure the transimpedance with no light.
+basepeak is the receiver front end of a 1.25 Gb/s short-reach optical link on SKY130, built from 1.8 V devices on one 1.62 to 1.98 V supply. A slow on-chip photodiode, whose own bandwidth is 0.45 GHz, drives an under-damped shunt-feedback transimpedance amplifier (TIA). The TIA's damping factor is set near its floor, so its peaking lifts the response where the photodiode rolls off, and the receiver reaches 0.65 GHz and more with no equalizer. Each TIA half takes part of its current from a PMOS source on the bias line, which does not follow the supply, so its natural frequency spreads less over the corners. A matched TIA half on a dummy photodiode makes the output pseudo-differential. A DC-balancing loop cancels the mean photocurrent from the dark to 300 uA: a small source (Mc) carries the first tens of uA, and a wide, degenerated range source (Mr) takes over as the loop's hold node falls. A sink on the range source's drain and a cascode whose gate follows the TIA's input level keep it off pd at low light, and both inputs draw their balancing current through matched cascodes. Low-threshold source followers drive the data-recovery sampler. Each follower's gate is lifted about 0.25 V above its TIA output by a small current into a bypassed resistor, so the outputs can follow an overloaded zero and the balancing loop keeps the eye centred up to 400 uA peak-to-peak. A switched test-current injector with a small sequencer lets a production tester measure the transimpedance with no light.
 
 ```
             vdd
              |
- photodiode  |   tia_half (signal)                       buffer             sampler
- (bench) ---pd--[lvt CS, cascode, RL, Isrc, RF, CL]--tia_p--[lvt follower]--outp--|| 50 fF
-             |                                                     |
-  injector --+    balance_gm <---- balance_lpf <-------------------+
-  (iref,     |    (OTA, freeze,     (RC, 8 MHz)                    |
-   code)     |     Ch, Mc, Mr, Md)                                 |
- dummy pd --pdd-[lvt CS, cascode, RL, Isrc, RF, CL]--tia_n--[lvt follower]--outn--|| 50 fF
+ photodiode  |   tia_half (signal)                        buffer                  sampler
+ (bench) ---pd--[lvt CS, cascode, RL, Isrc, RF, CL]--tia_p--[lift, lvt follower]--outp--|| 50 fF
+             |                                                                     |
+  injector --+    balance_gm <---- balance_lpf <-----------------------------------+
+  (iref,     |    (OTA, freeze,     (RC, 8 MHz)                                    |
+   code)     |     Ch, Mc, Mr, Md)                                                 |
+ dummy pd --pdd-[lvt CS, cascode, RL, Isrc, RF, CL]--tia_n--[lift, lvt follower]--outn--|| 50 fF
                   tia_half (dummy)
             bias (beta multiplier with start-up): vbn, vbp, vcas
             core (drawn): both tia_half instances and balance_gm
@@ -26,36 +26,38 @@ The drawn core (both TIA halves and balance_gm) is simulated from its extracted 
 
 | Figure | Typical | Limit | Worst over corners |
 |---|---|---|---|
-| Vertical eye, PRBS7 at 1.25 Gb/s, 2 to 22 uA | 55.8 mV | at least 10 mV | 51.6 mV (slow, -20 C) |
+| Vertical eye, PRBS7 at 1.25 Gb/s, 2 to 22 uA | 54.1 mV | at least 10 mV | 51.3 mV (slow, -20 C) |
 | Bit errors, every corner and both temperature ends | 0 | 0 | 0 |
-| Total power | 3.17 mW | at most 10 mW | typical only |
-| Mid-band transimpedance (50 MHz) | 70.7 dBOhm | at least 60 dBOhm | 69.3 dBOhm (fast, -20 C) |
-| Bandwidth, photodiode attached | 0.903 GHz | at least 0.65 GHz | 0.750 GHz (slow, 85 C) |
-| Peaking above mid-band | 0.56 dB | at most 3 dB | 2.10 dB (slow, 85 C) |
-| Low cutoff of the balancing loop, 12 uA mean | 0.11 MHz | at most 2 MHz | 0.16 MHz (fast, 85 C) |
-| Input-referred noise, 1 MHz to 1 GHz | 0.224 uA | at most 0.4 uA | 0.239 uA (typical, 85 C) |
+| Total power | 3.26 mW | at most 10 mW | typical only |
+| Mid-band transimpedance (50 MHz) | 70.5 dBOhm | at least 60 dBOhm | 68.9 dBOhm (fast, -20 C) |
+| Bandwidth, photodiode attached | 0.899 GHz | at least 0.65 GHz | 0.751 GHz (slow, 85 C) |
+| Peaking above mid-band | 0.61 dB | at most 3 dB | 2.19 dB (slow, 85 C) |
+| Low cutoff of the balancing loop, 12 uA mean | 0.11 MHz | at most 2 MHz | 0.15 MHz (fast, 85 C) |
+| Input-referred noise, 1 MHz to 1 GHz | 0.229 uA | at most 0.4 uA | 0.244 uA (typical, 85 C) |
 | Balancing loop phase margin, 12 uA mean | 87 deg | at least 60 deg | 86.6 deg (fast, 85 C) |
-| TIA loop phase margin | 29 deg | recorded | 27 deg (slow, -20 C) |
-| Bias start-up time | 0.30 us | at most 2 us | 0.45 us (slow) |
-| Test-mode transimpedance error, corners and both temperature ends | 2.3 % | at most 5 % | 3.3 % (slow, 85 C) |
+| TIA loop phase margin | 30 deg | recorded | 27 deg (slow, -20 C) |
+| Bias start-up time | 0.30 us | at most 2 us | 0.44 us (slow) |
+| Test-mode transimpedance error, corners and both temperature ends | 0.8 % | at most 5 % | 1.6 % (fast, -20 C) |
 | Output offset within 5 mV, 40 mismatch samples | | at least 0.95 | 1.0 (slow) |
 | Largest mean with the offset within 5 mV | beyond 300 uA | at least 250 uA | beyond 300 uA (every corner and temperature) |
-| Balancing loop phase margin, 250 uA mean | 63 deg | at least 60 deg | 61.0 deg (fast, 85 C) |
-| Low cutoff, 250 uA mean | 0.81 MHz | at most 2 MHz | 1.03 MHz (fast, 85 C) |
-| Supply sensitivity, 1 to 500 MHz, 12 uA mean | 2.9 uA/V | at most 5 uA/V | 6.4 uA/V (slow, -20 C), missed |
-| Overload, PRBS7 from 2 to 402 uA, eye and errors | 60.8 mV, 16 errors (85 C) | at least 10 mV, no errors | -7.2 mV, 64 errors (slow, 85 C), missed |
+| Balancing loop phase margin, 250 uA mean | 64 deg | at least 60 deg | 62.2 deg (fast, 85 C) |
+| Low cutoff, 250 uA mean | 0.80 MHz | at most 2 MHz | 1.00 MHz (fast, 85 C) |
+| Supply sensitivity, 1 to 500 MHz, 12 uA mean | 3.5 uA/V | at most 5 uA/V | 5.4 uA/V (fast, -20 C), missed |
+| Overload, PRBS7 from 2 to 402 uA, eye and errors | 414 mV, 0 (-20 C) | at least 10 mV, no errors | 191 mV, 0 (slow, -20 C) |
 | Photodiode model alone into 50 Ohm | 0.451 GHz | 0.44 to 0.46 GHz | |
-| Model bandwidth against the transistors | 0.005 % | at most 10 % | 0.85 % (fast) |
-| Model SNR at 5 uA peak-to-peak | 23.2 | at least 20 | 21.9 (fast) |
+| Model bandwidth against the transistors | 0.16 % | at most 10 % | 1.32 % (fast) |
+| Model SNR at 5 uA peak-to-peak | 22.7 | at least 20 | 21.1 (fast) |
 | Sequencer testbench failures, unknown outputs after reset | 0, 0 | 0 | |
 | Sequencer setup and hold slack, 5% derate | 12.05 ns, 0.16 ns | at least 0 | slow and fast cells |
 | Sequencer routing violations | 0 | 0 | |
 
-Every row of the specification is met. Three rows of the project's own are not, and signoff/pending lists them with their figures, so `signoff run signoff/basepeak.toml` ends SIGNOFF OPEN: the supply sensitivity at slow and -20 C, and the overload eye and errors at slow and typical (fast is clean, with eyes of 375 to 400 mV). The planted fault of the range source is not built yet and stands in the list too. doc/failures.md gives the attempts.
+Every row of the specification is met. One row of the project's own is not: the supply sensitivity at fast reads 5.41, 5.22 and 5.08 uA/V at -20, 27 and 85 C (4.64 uA/V or less at slow and typical). signoff/pending lists it with its figures, so `signoff run signoff/basepeak.toml` ends SIGNOFF OPEN, and doc/failures.md gives the attempts. Every planted fault is caught, including range cascodes entered at a fifth of their width, which the range row catches at slow.
 
-The bandwidth at slow and 85 C, the low edge of the window, keeps 15% above the limit on the extraction. At fast and -20 C, the high edge, the first -3 dB crossing is 1.05 GHz. The extracted capacitance from pd and fbp to tia_p is 0.45 fF, of which about 0.3 fF comes from the contacts of the overload clamps, against the 2 fF allowed. pd and fbp couple to pdd and fbn by 0.80 fF and tia_p to tia_n by 1.80 fF, within the 1 and 2 fF budgets. At slow the peaking figure is the TIA's own peak near 0.6 GHz. At typical and fast the response rises at most 0.7 dB. At a 250 uA mean the balancing loop's bump near 1 MHz reaches 2.7 to 3.2 dB (ac bench at imean = 250u, highest at typical and fast at 85 C), which no row judges, and the bandwidth there is 0.727 to 1.002 GHz.
+The bandwidth at slow and 85 C, the low edge of the window, keeps 15% above the limit on the extraction. At fast and -20 C, the high edge, the first -3 dB crossing is 1.04 GHz. The extracted capacitance from pd and fbp to tia_p is 0.45 fF, of which about 0.3 fF comes from the contacts of the overload clamps, against the 2 fF allowed. pd and fbp couple to pdd and fbn by 0.80 fF and tia_p to tia_n by 1.80 fF, within the 1 and 2 fF budgets. At slow the peaking figure is the TIA's own peak near 0.6 GHz. At typical and fast the response rises at most 0.7 dB. At a 250 uA mean the response peaks by 2.5 to 3.0 dB and the bandwidth is 0.715 to 0.856 GHz (ac bench at imean = 250u), which no row judges. The range cascode runs slightly into triode there, so pd sees the capacitor on the range source's drain through it.
 
-The output offset at slow has a three sigma of 3.8 mV about its mean over the 40 samples. At a 12 uA mean the range source carries 11 to 53 uA, all of it in its 80 uA sink, and its cascode passes at most 0.17 uA to pd (schematic operating points at every corner and both temperature ends). The step on the hold node when freeze is released is 4 to 8 mV.
+Under overload the outputs can fall 0.29 V or more before the buffer's sinks saturate, about twice the room of unlifted followers, so the loop's average no longer asks for far more than the mean, and the worst eye is 191 mV with no errors (slow, -20 C). The bench lets the loop settle on 16 patterns before it judges two.
+
+The output offset at slow has a three sigma of 3.8 mV about its mean over the 40 samples. The buffer's gate lift and its sinks lie inside the balancing loop, so their mismatch does not reach the output. At a 12 uA mean the range source carries 11 to 53 uA, all of it in its 80 uA sink, and its cascode passes at most 0.17 uA to pd (schematic operating points at every corner and both temperature ends). The step on the hold node when freeze is released is 4 to 8 mV.
 
 At the 16 crossed corners and three temperatures the range stays beyond 300 uA and the bandwidth at 0.725 GHz or more, the supply row misses at the four high-rc crossings at -20 C (9.6 uA/V at the worst), the overload rows at 17 of 32 points, and the balancing loop's phase margin at 250 uA reads 59.6 deg at one point (datasheet, Crossed corners of the present design). The rest of the crossed-corner records and the other records were run on the previous design and have not been run again. The datasheet gives them as they were.
 
@@ -89,27 +91,27 @@ The figures come from `signoff sim signoff/basepeak.toml model --corner CORNER`,
 
 | Figure | Typical | Slow, -20 C | Fast, 85 C | Limit |
 |---|---|---|---|---|
-| Model bandwidth against the transistors | 0.005 % | 0.41 % | 0.85 % | at most 10 % |
-| Model and transistor bandwidth | 0.903, 0.903 GHz | 0.816, 0.813 GHz | 0.951, 0.943 GHz | |
-| Largest difference up to the transistors' crossing | 0.38 dB | 0.67 dB | 0.14 dB | |
-| A0 | 16.27 | 17.08 | 13.78 | |
-| w0 | 0.294 GHz | 0.232 GHz | 0.402 GHz | |
+| Model bandwidth against the transistors | 0.16 % | 0.28 % | 1.32 % | at most 10 % |
+| Model and transistor bandwidth | 0.901, 0.899 GHz | 0.813, 0.811 GHz | 0.950, 0.938 GHz | |
+| Largest difference up to the transistors' crossing | 0.31 dB | 0.63 dB | 0.22 dB | |
+| A0 | 16.33 | 17.17 | 13.81 | |
+| w0 | 0.291 GHz | 0.228 GHz | 0.398 GHz | |
 | RF | 4471 Ohm | 4949 Ohm | 3967 Ohm | |
-| Cin | 273.2 fF | 273.4 fF | 272.7 fF | |
+| Cin | 273.3 fF | 273.5 fF | 272.9 fF | |
 | Cb | 0.45 fF | 0.45 fF | 0.45 fF | |
-| Damping factor, natural frequency | 0.266, 0.813 GHz | 0.254, 0.702 GHz | 0.299, 0.934 GHz | |
-| Circuit noise, photodiode noise | 0.214, 0.022 uA | 0.184, 0.022 uA | 0.227, 0.022 uA | |
-| SNR at 5 uA peak-to-peak | 23.21 | 26.93 | 21.89 | at least 20 (the project's snr row, and the stretch row) |
-| Eye at 5 uA peak-to-peak, input-referred | 4.23 uA | 3.83 uA | 4.76 uA | |
-| Bit-error ratio at 5 uA peak-to-peak | 4e-23 | 3e-25 | 1e-25 | |
+| Damping factor, natural frequency | 0.265, 0.809 GHz | 0.252, 0.698 GHz | 0.298, 0.930 GHz | |
+| Circuit noise, photodiode noise | 0.219, 0.022 uA | 0.188, 0.022 uA | 0.236, 0.022 uA | |
+| SNR at 5 uA peak-to-peak | 22.71 | 26.39 | 21.12 | at least 20 (the project's snr row, and the stretch row) |
+| Eye at 5 uA peak-to-peak, input-referred | 4.20 uA | 3.82 uA | 4.75 uA | |
+| Bit-error ratio at 5 uA peak-to-peak | 7e-22 | 3e-24 | 6e-24 | |
 
-The SNR goal is met at every corner. RF at 4.2 kOhm (4.0 to 4.9 kOhm over the corners, as the model reads it) and 3.3 kOhm for RL raise the transimpedance and the half's current, so the circuit's noise at a 3 uA mean falls from 0.250, 0.211 and 0.270 uA to 0.214, 0.184 and 0.227 uA. The model follows the differential output, which the rows judge.
+The SNR goal is met at every corner. RF at 4.2 kOhm (4.0 to 4.9 kOhm over the corners, as the model reads it) and 3.3 kOhm for RL raise the transimpedance and the half's current, so the circuit's noise at a 3 uA mean falls from 0.250, 0.211 and 0.270 uA to 0.219, 0.188 and 0.236 uA (0.214, 0.184 and 0.227 uA before the buffer's gate lift, whose resistors add a little below 8 MHz). The model follows the differential output, which the rows judge.
 
 ## Layout
 
 ![core layout](doc/core_layout.png)
 
-The core is 100.0 by 83.2 um. The two halves' common-source and cascode fingers share one diffusion in an A B B A pattern, and their PMOS sources share one n-well in the same pattern. The pd bus runs in met3 and the pdd bus in met1, with a grounded met2 track between them, and tia_p and tia_n are bussed the same way, so a riser of one half passes the other half's bus two metal levels away. RL and RF sit in one bank with a vss guard between every two rows, under the two mirrored output capacitors. Each RF is folded into two rows (RL, RF, RF, RF, RF, RL, mirrored between the halves), so that both of its heads end beside its two overload clamps. Under the TIA, the cascodes of Mc, Md and the range source form one row mirrored about the TIA's centre line, so pd and pdd see the same drains and wiring. The range source, its bleed sink and the source resistors lie below that row, and the balancing OTA's input pair is common-centroid. Md's gate filter is placed in the column beside the OTA. The MOS capacitor on hold fills the column on the right, under Ch and the cascode gate capacitors, and the cascode gate biases are placed above it. `make layout` writes build/gds/core.gds from layout/core.py, which reads every device size from the cell netlists, and `make layout-png` draws the picture above. signoff/core.toml runs Magic's and KLayout's DRC, netgen's LVS and the extraction, and holds the core's own transimpedance at 50 MHz (70.9 dBOhm or more over the corners) to the specification's limit.
+The core is 100.0 by 83.2 um. The two halves' common-source and cascode fingers share one diffusion in an A B B A pattern, and their PMOS sources share one n-well in the same pattern. The pd bus runs in met3 and the pdd bus in met1, with a grounded met2 track between them, and tia_p and tia_n are bussed the same way, so a riser of one half passes the other half's bus two metal levels away. RL and RF sit in one bank with a vss guard between every two rows, under the two mirrored output capacitors. Each RF is folded into two rows (RL, RF, RF, RF, RF, RL, mirrored between the halves), so that both of its heads end beside its two overload clamps. Under the TIA, the cascodes of Mc, Md and the range source form one row mirrored about the TIA's centre line, so pd and pdd see the same drains and wiring. The range source, its bleed sink and the source resistors lie below that row, and the balancing OTA's input pair is common-centroid. Md's gate filter is placed in the column beside the OTA. The MOS capacitor on hold fills the column on the right, under Ch and the cascode gate capacitors, and the cascode gate biases are placed above it. An accumulation capacitor on the range source's drain sits in its own vss well to the right of the range source. `make layout` writes build/gds/core.gds from layout/core.py, which reads every device size from the cell netlists, and `make layout-png` draws the picture above. signoff/core.toml runs Magic's and KLayout's DRC, netgen's LVS and the extraction, and holds the core's own transimpedance at 50 MHz (70.9 dBOhm or more over the corners) to the specification's limit.
 
 ## Ports
 
@@ -118,7 +120,7 @@ The core is 100.0 by 83.2 um. The two halves' common-source and cascode fingers 
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 | pd | analog in | photodiode cathode, signal TIA input |
 | pdd | analog in | dummy photodiode cathode, dummy TIA input |
-| outp, outn | analog out | differential output to the sampler, outp rises with light; the common mode rests at 0.12 V (slow, -20 C) to 0.20 V (fast, 85 C), so the sampler's input pair must be PMOS |
+| outp, outn | analog out | differential output to the sampler, outp rises with light; the common mode rests at 0.29 V (slow, -20 C) to 0.51 V (fast, 85 C), so the sampler's input pair must be PMOS |
 | iref | analog in | 5 uA test reference, sourced by the tester into the pin; must be applied at least 5 us before TEST rises |
 | freeze | logic in | 1 holds the balancing loop |
 | code0, code1 | logic in | injector code, unit 5 uA drawn from pd |
@@ -127,7 +129,7 @@ The sequencer (rtl/sequencer.sv) has the ports clk (50 MHz tester clock), rst_n 
 
 ## Building and checking
 
-The project needs `signoff`, the sign-off command of this workplace, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. signoff/core.toml ends SIGNOFF PASS. signoff/basepeak.toml ends SIGNOFF OPEN, since three rows of the project's own and the range source's planted fault stand in signoff/pending. It also needs ngspice 45 with XSPICE and its Icarus co-simulation (ivlng), Icarus Verilog, make, Python 3 with numpy, scipy, pytest, matplotlib and klayout, Magic and netgen for the drawn core, and the SKY130 PDK under $PDK_ROOT.
+The project needs `signoff`, the sign-off command of this workplace, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. signoff/core.toml ends SIGNOFF PASS. signoff/basepeak.toml ends SIGNOFF OPEN, since the supply row of the project's own stands in signoff/pending. It also needs ngspice 45 with XSPICE and its Icarus co-simulation (ivlng), Icarus Verilog, make, Python 3 with numpy, scipy, pytest, matplotlib and klayout, Magic and netgen for the drawn core, and the SKY130 PDK under $PDK_ROOT.
 
 - `make eye` runs the whole receiver's eye bench at the typical corner and prints the eye, the bit errors and the power.
 - `make test` is what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/.

@@ -7,20 +7,20 @@ basepeak is the receiver front end of a 1.25 Gb/s short-reach optical link on SK
 ```
             vdd
              |
- photodiode  |   tia_half (signal)                       buffer             sampler
- (bench) ---pd--[lvt CS, cascode, RL, Isrc, RF, CL]--tia_p--[lvt follower]--outp--|| 50 fF
-             |                                                     |
-  injector --+    balance_gm <---- balance_lpf <-------------------+
-  (iref,     |    (OTA, freeze,     (RC, 8 MHz)                    |
-   code)     |     Ch, Mc, Mr, Md)                                 |
- dummy pd --pdd-[lvt CS, cascode, RL, Isrc, RF, CL]--tia_n--[lvt follower]--outn--|| 50 fF
+ photodiode  |   tia_half (signal)                        buffer                  sampler
+ (bench) ---pd--[lvt CS, cascode, RL, Isrc, RF, CL]--tia_p--[lift, lvt follower]--outp--|| 50 fF
+             |                                                                     |
+  injector --+    balance_gm <---- balance_lpf <-----------------------------------+
+  (iref,     |    (OTA, freeze,     (RC, 8 MHz)                                    |
+   code)     |     Ch, Mc, Mr, Md)                                                 |
+ dummy pd --pdd-[lvt CS, cascode, RL, Isrc, RF, CL]--tia_n--[lift, lvt follower]--outn--|| 50 fF
                   tia_half (dummy)
             bias (beta multiplier with start-up): vbn, vbp, vcas
             core (drawn): both tia_half instances and balance_gm
  sequencer.sv: clk, rst_n, test -> freeze, code[1:0], strobe
 ```
 
-Each TIA half is a cascoded common-source stage on an nfet_01v8_lvt device (W 68 um, L 0.15 um) with a 4.2 kOhm feedback resistor and a 0.13 pF output capacitor. Its current comes partly from a 3.3 kOhm load resistor and partly from a PMOS source on the bias line, which does not follow the supply, so the natural frequency spreads less over the corners. Two minimum lvt diodes across the feedback resistor stay off within about 0.3 V and limit the swing under overload. The second half sees only a dummy photodiode and gives the reference output. The balancing loop low-passes both buffer outputs, and a folded-cascode OTA integrates onto the hold node, whose capacitance is a 1.2 pF MIM and a MOS capacitor that inverts as the hold node falls. The hold node drives Mc, which sources the first tens of uA into pd, and the range source Mr (W 280 um, L 0.5 um, about 0.47 kOhm), which takes over above that. An 80 uA sink on Mr's drain takes its current at low light, and a cascode whose gate is one PMOS threshold below a replica of the TIA's input passes the rest to pd. Mc and the fixed source Md on pdd reach their inputs through matched cascodes on a vdd-referenced gate, and a copy of Mr's cascode loads pdd, so both inputs see the same junctions and the same supply path. The buffer's low-threshold source followers drive the sampler. In test mode the injector draws 0, 5, 10 or 15 uA from pd, mirrored from the tester's reference current, so a tester can measure the transimpedance with no light.
+Each TIA half is a cascoded common-source stage on an nfet_01v8_lvt device (W 68 um, L 0.15 um) with a 4.2 kOhm feedback resistor and a 0.13 pF output capacitor. Its current comes partly from a 3.3 kOhm load resistor and partly from a PMOS source on the bias line, which does not follow the supply, so the natural frequency spreads less over the corners. Two minimum lvt diodes across the feedback resistor stay off within about 0.3 V and limit the swing under overload. The second half sees only a dummy photodiode and gives the reference output. The balancing loop low-passes both buffer outputs, and a folded-cascode OTA integrates onto the hold node, whose capacitance is a 1.2 pF MIM and a MOS capacitor that inverts as the hold node falls. The hold node drives Mc, which sources the first tens of uA into pd, and the range source Mr (W 280 um, L 0.5 um, about 0.47 kOhm), which takes over above that. An 80 uA sink on Mr's drain takes its current at low light, and a cascode whose gate is one PMOS threshold below a replica of the TIA's input passes the rest to pd. Mc and the fixed source Md on pdd reach their inputs through matched cascodes on a vdd-referenced gate, and a copy of Mr's cascode loads pdd, so both inputs see the same junctions and the same supply path. The buffer's low-threshold source followers drive the sampler. Each follower's gate sits about 0.25 V above its TIA output, lifted by 15 uA from vbp into 20 kOhm, which a 1 pF MIM bypasses above 8 MHz and a 338 kOhm resistor to vss trims to the same gain at dc. The outputs then rest 0.29 V or more above vss, so an overloaded zero does not clip at the sinks before the TIA clips, and the loop, which averages the outputs, keeps the eye centred. An accumulation capacitor on Mr's drain keeps that node quiet at high frequency, so the supply does not reach pd through the range cascode's strips. In test mode the injector draws 0, 5, 10 or 15 uA from pd, mirrored from the tester's reference current, so a tester can measure the transimpedance with no light.
 
 ## Pins
 
@@ -29,7 +29,7 @@ Each TIA half is a cascoded common-source stage on an nfet_01v8_lvt device (W 68
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 | pd | analog in | photodiode cathode, signal TIA input; light draws current out of pd |
 | pdd | analog in | dummy photodiode cathode, dummy TIA input |
-| outp, outn | analog out | differential output to the sampler, outp rises with light. The common mode rests at 0.12 V (slow, -20 C) to 0.20 V (fast, 85 C), and at 0.115 to 0.206 V over the crossed corners, so the sampler's input pair must be PMOS. Each output is specified into 50 fF. |
+| outp, outn | analog out | differential output to the sampler, outp rises with light. The common mode rests at 0.29 V (slow, -20 C) to 0.51 V (fast, 85 C), and at 0.115 to 0.206 V over the crossed corners, so the sampler's input pair must be PMOS. Each output is specified into 50 fF. |
 | iref | analog in | 5 uA test reference current, sourced by the tester into the pin. It must be applied at least 5 us before TEST rises, so that the pin and the mirror have settled. |
 | freeze | logic in | 1 holds the balancing loop (Ch keeps the hold node, which drives Mc and the range source) |
 | code0, code1 | logic in | injector code, 5 uA a unit drawn from pd |
@@ -55,38 +55,38 @@ The conditions are those of the benches unless a row says otherwise: the photodi
 
 | Parameter | Conditions | Typical | Worst over corners | Limit | Source | Bench |
 |---|---|---|---|---|---|---|
-| Bandwidth, photodiode attached | first -3 dB crossing above 50 MHz, three temperatures | 0.903 GHz | 0.750 GHz (slow, 85 C) | at least 0.65 GHz | extracted | ac |
-| Mid-band transimpedance | 50 MHz, photocurrent to outp - outn, three temperatures | 70.7 dBOhm | 69.3 dBOhm (fast, -20 C) | at least 60 dBOhm | extracted | ac |
-| Peaking above mid-band | whole response, three temperatures | 0.56 dB | 2.10 dB (slow, 85 C) | at most 3 dB | extracted | ac |
-| Low cutoff | balancing loop, 12 uA mean, three temperatures | 0.11 MHz | 0.16 MHz (fast, 85 C) | at most 2 MHz | extracted | ac |
-| Low cutoff at 250 uA | balancing loop, 250 uA mean, three temperatures | 0.81 MHz | 1.03 MHz (fast, 85 C) | at most 2 MHz | extracted | ac |
-| Input-referred noise | 1 MHz to 1 GHz, .noise, three temperatures | 0.224 uA | 0.239 uA (typical, 85 C) | at most 0.4 uA | extracted | noise |
-| Vertical eye | PRBS7 at 1.25 Gb/s, 2 to 22 uA, -20 and 85 C as well | 55.8 mV | 51.6 mV (slow, -20 C) | at least 10 mV | extracted | eye |
+| Bandwidth, photodiode attached | first -3 dB crossing above 50 MHz, three temperatures | 0.899 GHz | 0.751 GHz (slow, 85 C) | at least 0.65 GHz | extracted | ac |
+| Mid-band transimpedance | 50 MHz, photocurrent to outp - outn, three temperatures | 70.5 dBOhm | 68.9 dBOhm (fast, -20 C) | at least 60 dBOhm | extracted | ac |
+| Peaking above mid-band | whole response, three temperatures | 0.61 dB | 2.19 dB (slow, 85 C) | at most 3 dB | extracted | ac |
+| Low cutoff | balancing loop, 12 uA mean, three temperatures | 0.11 MHz | 0.15 MHz (fast, 85 C) | at most 2 MHz | extracted | ac |
+| Low cutoff at 250 uA | balancing loop, 250 uA mean, three temperatures | 0.80 MHz | 1.00 MHz (fast, 85 C) | at most 2 MHz | extracted | ac |
+| Input-referred noise | 1 MHz to 1 GHz, .noise, three temperatures | 0.229 uA | 0.244 uA (typical, 85 C) | at most 0.4 uA | extracted | noise |
+| Vertical eye | PRBS7 at 1.25 Gb/s, 2 to 22 uA, -20 and 85 C as well | 54.1 mV | 51.3 mV (slow, -20 C) | at least 10 mV | extracted | eye |
 | Bit errors | as the eye | 0 | 0 | 0 | extracted | eye |
-| Total power | during the eye run | 3.17 mW | | at most 10 mW | extracted | eye |
-| Output common mode | (outp + outn) / 2, three temperatures | 0.148 V | 0.121 to 0.207 V | | extracted | ac |
+| Total power | during the eye run | 3.26 mW | | at most 10 mW | extracted | eye |
+| Output common mode | (outp + outn) / 2, three temperatures | 0.378 V | 0.289 to 0.506 V | | extracted | ac |
 | Input range | largest mean with the output offset within 5 mV, dc sweep to 300 uA, three temperatures | beyond 300 uA | beyond 300 uA | at least 250 uA | extracted | balance_range |
-| Supply sensitivity | input-referred current per volt on vdd, 1 to 500 MHz, 12 uA mean, three temperatures | 2.9 uA/V | 6.4 uA/V (slow, -20 C, at 500 MHz), missed | at most 5 uA/V | extracted | supply |
-| Overload eye and errors | PRBS7 from 2 to 402 uA after the loop settles, -20 and 85 C | 61 mV, 16 errors (85 C) | -7.2 mV, 64 errors (slow, 85 C), missed | at least 10 mV, no errors | extracted | overload |
+| Supply sensitivity | input-referred current per volt on vdd, 1 to 500 MHz, 12 uA mean, three temperatures | 3.5 uA/V | 5.4 uA/V (fast, -20 C, at 500 MHz), missed | at most 5 uA/V | extracted | supply |
+| Overload eye and errors | PRBS7 from 2 to 402 uA after the loop settles, -20 and 85 C | 414 mV, 0 (-20 C) | 191 mV, 0 (slow, -20 C) | at least 10 mV, no errors | extracted | overload |
 | Balancing loop phase margin | loop broken at the low-pass inputs, 12 uA mean, three temperatures | 87 deg | 86.6 deg (fast, 85 C) | at least 60 deg | extracted | loop |
-| Balancing loop phase margin at 250 uA | as above, 250 uA mean | 63 deg | 61.0 deg (fast, 85 C) | at least 60 deg | extracted | loop |
-| TIA loop phase margin | loop broken between pd and fbp, three temperatures | 29 deg | 27 deg (slow, -20 C) | recorded | extracted | loop |
-| Bias start-up time | 1 us supply ramp, and full supply from the zero-current state | 0.30 us | 0.45 us (slow) | at most 2 us | extracted | startup |
-| Test-mode transimpedance error | dark, sequencer in Icarus, against the 50 MHz value, -20 and 85 C as well | 2.31 % | 3.30 % (slow, 85 C) | at most 5 % | extracted | testmode |
-| Hold step at the release of freeze | testmode bench, -20 and 85 C as well | -6.1 mV | -8.2 mV (fast, 85 C) | | extracted | testmode |
+| Balancing loop phase margin at 250 uA | as above, 250 uA mean | 64 deg | 62.2 deg (fast, 85 C) | at least 60 deg | extracted | loop |
+| TIA loop phase margin | loop broken between pd and fbp, three temperatures | 30 deg | 27 deg (slow, -20 C) | recorded | extracted | loop |
+| Bias start-up time | 1 us supply ramp, and full supply from the zero-current state | 0.30 us | 0.44 us (slow) | at most 2 us | extracted | startup |
+| Test-mode transimpedance error | dark, sequencer in Icarus, against the 50 MHz value, -20 and 85 C as well | 0.80 % | 1.61 % (fast, -20 C) | at most 5 % | extracted | testmode |
+| Hold step at the release of freeze | testmode bench, -20 and 85 C as well | -6.0 mV | -8.1 mV (fast, 85 C) | | extracted | testmode |
 | Output offset within 5 mV | slow, 40 mismatch samples, dark and 12 uA | | 40 of 40 | at least 95 % | extracted | offset |
-| Output offset, three sigma | slow, 40 mismatch samples, 12 uA, about the mean | | -3.56 to 3.80 mV | within 5 mV (project's stretch row, met) | extracted | offset |
+| Output offset, three sigma | slow, 40 mismatch samples, 12 uA, about the mean | | -3.55 to 3.78 mV | within 5 mV (project's stretch row, met) | extracted | offset |
 | Core transimpedance | tia_p - tia_n at 50 MHz, core alone with its bias from references, three temperatures | 72.4 dBOhm | 70.9 dBOhm (fast, -20 C) | at least 60 dBOhm | extracted | core_ac |
 | Photodiode model bandwidth | alone into 50 Ohm | 0.451 GHz | 0.451 GHz | 0.44 to 0.46 GHz | bench model | pd |
-| Model bandwidth against the transistors | model against the ac bench at the same corner | 0.005 % | 0.85 % (fast) | at most 10 % | model | model |
-| Model SNR | 5 uA peak-to-peak, 3 uA mean | 23.21 | 21.89 (fast) | at least 20 (project's snr row and the stretch row, met) | model | model |
+| Model bandwidth against the transistors | model against the ac bench at the same corner | 0.16 % | 1.32 % (fast) | at most 10 % | model | model |
+| Model SNR | 5 uA peak-to-peak, 3 uA mean | 22.71 | 21.12 (fast) | at least 20 (project's snr row and the stretch row, met) | model | model |
 | Sequencer setup slack | routed, ss 100 C 1.60 V cells, 5% derate, 20 ns clock | 12.05 ns | | at least 0 | routed netlist | flow |
 | Sequencer hold slack | routed, ff -40 C 1.95 V cells, 5% derate | 0.16 ns | | at least 0 | routed netlist | flow |
 | Sequencer routing violations | detailed routing | 0 | | 0 | routed layout | flow |
 | Sequencer testbench failures | self-checking testbench against a reference model | 0 | | 0 | RTL | sequencer |
 | Sequencer outputs unknown after reset | Icarus reset test | 0 | | 0 | RTL | sequencer |
 
-At slow the peaking is the TIA's own peak near 0.6 GHz, because the half's open-loop gain is highest there and its damping lowest. The TIA loop's phase margin is low by design, since the damping factor of 0.25 to 0.30 is what lifts the photodiode's roll-off. At a 250 uA mean the balancing loop's bump near 1 MHz reaches 2.7 to 3.2 dB, which no row judges. The supply row misses at slow and -20 C only, and the overload rows miss at slow and typical, while fast is clean with eyes of 375 to 400 mV. signoff/pending lists the three and doc/failures.md gives the attempts.
+At slow the peaking is the TIA's own peak near 0.6 GHz, because the half's open-loop gain is highest there and its damping lowest. The TIA loop's phase margin is low by design, since the damping factor of 0.25 to 0.30 is what lifts the photodiode's roll-off. At a 250 uA mean the response peaks by 2.5 to 3.0 dB and the bandwidth is 0.715 to 0.856 GHz, which no row judges. The supply row misses at fast (5.41, 5.22 and 5.08 uA/V at -20, 27 and 85 C), and signoff/pending lists it. doc/failures.md gives the attempts.
 
 ## Typical performance
 
@@ -116,15 +116,15 @@ The model (model/receiver.py) cascades the photodiode's transit-time pole (1 kOh
 
 | Parameter | Typical | Slow, -20 C | Fast, 85 C |
 |---|---|---|---|
-| A0 | 16.27 | 17.08 | 13.78 |
-| w0 | 0.294 GHz | 0.232 GHz | 0.402 GHz |
+| A0 | 16.33 | 17.17 | 13.81 |
+| w0 | 0.291 GHz | 0.228 GHz | 0.398 GHz |
 | RF | 4471 Ohm | 4949 Ohm | 3967 Ohm |
-| Cin | 273.2 fF | 273.4 fF | 272.7 fF |
+| Cin | 273.3 fF | 273.5 fF | 272.9 fF |
 | Cb | 0.45 fF | 0.45 fF | 0.45 fF |
-| Damping factor | 0.266 | 0.254 | 0.299 |
-| Natural frequency | 0.813 GHz | 0.702 GHz | 0.934 GHz |
-| Model and transistor bandwidth | 0.903, 0.903 GHz | 0.816, 0.813 GHz | 0.951, 0.943 GHz |
-| Circuit noise at a 3 uA mean | 0.214 uA | 0.184 uA | 0.227 uA |
+| Damping factor | 0.265 | 0.252 | 0.298 |
+| Natural frequency | 0.809 GHz | 0.698 GHz | 0.930 GHz |
+| Model and transistor bandwidth | 0.901, 0.899 GHz | 0.813, 0.811 GHz | 0.950, 0.938 GHz |
+| Circuit noise at a 3 uA mean | 0.219 uA | 0.188 uA | 0.236 uA |
 
 ## Layout
 
@@ -134,7 +134,7 @@ The drawn core holds both TIA halves and balance_gm in 100.0 by 83.2 um (`make l
 
 ## Records
 
-These sweeps are too long for CI. They run once with `make records` (records/records.toml, the same receiver with the extracted core), and their logs go to build/records. The first table below is of the present design. The others come from that run on the previous design, before the range source, the cascoded balancing sources, the overload clamps and the TIA with RF at 4.2 kOhm, and the sweeps have not been run again on the present design. The balancing range and the supply and overload figures of the present design are in the electrical characteristics above.
+These sweeps are too long for CI. They run once with `make records` (records/records.toml, the same receiver with the extracted core), and their logs go to build/records. The first table below is of the present design. The others come from that run on an earlier design, before the range source, the cascoded balancing sources, the overload clamps, the TIA with RF at 4.2 kOhm and the buffer's gate lift, and the sweeps have not been run again on the present design. The balancing range and the supply and overload figures of the present design are in the electrical characteristics above.
 
 ### Crossed corners of the present design
 

@@ -206,7 +206,7 @@ What failed: the overload bench (PRBS7 from 2 to 402 uA after the loop settles) 
 
 Cause: the followers' outputs rested about 0.15 V above vss at slow, so an overloaded zero clipped where the sinks left saturation, about 0.14 V below rest, while ones rose 0.3 to 0.55 V. The loop centres the mean of outp and outn, so it drove the balancing current to about 350 uA against the 202 uA mean. During zeros that pushed pd to 1.1 V and tia_p to 0.07 V, and the first one after a run of zeros came out below zero. The settling square wave of the bench hid part of this, because it left hold 20 to 70 mV below the level that the pattern holds it at. With the pattern itself settling the loop, slow still read 72 to 96 errors on the schematic core.
 
-Fix: each follower's gate is lifted 0.17 to 0.28 V above its tia output by a 10 uA vbp unit into 20 kOhm, bypassed by 1 pF. The outputs then rest 0.27 to 0.44 V above vss, an overloaded zero no longer clips before the TIA does, and the bench reads no errors and a 219 to 662 mV eye at every corner and both temperature ends (`signoff sim signoff/basepeak.toml overload`, extracted core, schematic buffer). The bench settles on 30 whole patterns. Attempts on the way:
+Fix: each follower's gate is lifted about 0.25 V above its tia output by 15 uA from vbp into 20 kOhm, bypassed by 1 pF and trimmed by 338 kOhm to vss (Test-mode error from the buffer's gate lift, below). The outputs then rest 0.29 to 0.51 V above vss, an overloaded zero no longer clips at the sinks first, and the bench reads no errors and a 191 to 644 mV eye at every corner and both temperature ends (`signoff sim signoff/basepeak.toml overload`, extracted core, schematic buffer). The bench settles on 16 whole patterns, after which hold moves by 0.3 mV or less over the judged patterns. Attempts on the way:
 
 - Clamps across RF (W 1, 2, 4 and 8 um, in both directions and in the zero direction only): the eye opened to 103 mV with W 8 in the zero direction, but it stayed off zero and errors remained. W 1 is kept for typical.
 - A limiter of two lvt diodes between the midpoints of the split low-pass resistors: no change, since the outputs' difference stays below its knee.
@@ -223,15 +223,28 @@ Cause: with the larger RF the same 400 uA swing drives the half deeper into satu
 
 Fix: the clamps across RF above. RF 3.5 kOhm was also tried (typical clean without clamps, slow 12 and 24 errors), but it let the bandwidth at fast and -20 C dip below -3 dB at 0.65 GHz with the output capacitor it needed.
 
-## Supply sensitivity of the extracted core at slow and -20 C
+## Supply sensitivity of the extracted core
 
-What failed: the supply row read 6.38 uA/V at slow and -20 C, at 500 MHz, on the extracted core, against 4.1 uA/V or less on the schematic core.
+What failed: the supply row read 6.38 uA/V at slow and -20 C, at 500 MHz, on the extracted core, against 4.1 uA/V or less on the schematic core. Once that was fixed, it read 5.41, 5.22 and 5.08 uA/V at fast and -20, 27 and 85 C.
 
-Cause: the range cascode's interleaved strips put 1.23 fF from pd to mr_drain in the extraction, where the dummy cascode's strips put the same coupling from pdd to vss. At a 12 uA mean mr_drain follows vdd above 100 MHz through the range source's large drain junction to its vdd well. Setting that one coupling to zero in the extracted netlist gave 4.37 uA/V.
+Cause: the range cascode's interleaved strips put 1.23 fF from pd to mr_drain in the extraction, where the dummy cascode's strips put the same coupling from pdd to vss. At a 12 uA mean mr_drain follows vdd above 100 MHz through the range source's large drain junction to its vdd well. Setting that one coupling to zero in the extracted netlist gave 4.37 uA/V at slow and -20 C. At fast the same pickup had cancelled another of the opposite sign. Dropping the extracted wiring capacitances of the balancing source in an edited netlist took fast and -20 C from 5.41 to 3.93 uA/V, and the schematic core reads 3.88 there, so the rest is spread over the balancing source's wiring (Mc's drain and source against Md's, hold, vcp, vcr and the replica's gate each move it by 0.4 to 1.6 uA/V, in both directions).
 
-Fix: an accumulation capacitor (PMOS W 8 L 8, gate on mr_drain, its own well on vss) keeps mr_drain quiet. The drawn core reads 4.64, 3.61 and 3.25 uA/V at slow and -20, 27 and 85 C. At a 250 uA mean, where the range cascode conducts slightly into triode, the capacitor lowers the extracted bandwidth from 0.727 to 0.714 GHz at slow and 85 C and from 1.002 to 0.815 GHz at fast and -20 C. No row judges that bandwidth.
+Fix: an accumulation capacitor (PMOS W 8 L 8, gate on mr_drain, its own well on vss) keeps mr_drain quiet. The drawn core reads 4.64, 3.61 and 3.25 uA/V at slow and -20, 27 and 85 C, and 3.75 uA/V or less at typical. At a 250 uA mean, where the range cascode conducts slightly into triode, the capacitor lowers the extracted bandwidth from 0.727 to 0.715 GHz at slow and 85 C and from 1.002 to 0.819 GHz at fast and -20 C. No row judges that bandwidth. The row stays in signoff/pending at fast. The attempts:
 
-At sf, 1.62 V, high rc and -20 C the bleed is near its limit at a 12 uA mean, the range cascode conducts 0.18 uA, and the supply figure there read 9.6 uA/V. The capacitor brings it to about 5.9 uA/V in an edited extraction, and a larger bleed (100 or 120 uA) to 5.6 to 5.8 uA/V, against 3.5 uA/V on the schematic core. That crossed corner stays above the row's 5 uA/V.
+- A dummy range source and cascode on pdd (notes above), which left the dummy's own paths.
+- The capacitor at other sizes, in edited extractions: an ideal 0.03 to 0.15 pF traded fast against slow (4.70 and 5.78 uA/V at 0.03 pF, 5.15 and 4.98 at 0.15 pF, fast and slow at -20 C), and L 4 to 6 um read 5.09 to 5.27 at fast. No size met both.
+- Equalising single couplings in edited extractions (tia_p and tia_n to vdd, vss and vbp, pd and pdd to vss and vcas, Mc's drain-source coupling against Md's) moved fast and -20 C by 0.15 uA/V at most. Copying every coupling of the signal half onto the dummy half left it at 5.49.
+- The buffer's gate lift, which hangs from vdd, moved the figure by less than 0.01 uA/V.
+
+At sf, 1.62 V, high rc and -20 C the bleed is near its limit at a 12 uA mean, the range cascode conducts 0.18 uA, and the supply figure there read 9.6 uA/V before the capacitor. The capacitor brings it to about 5.9 uA/V in an edited extraction, and a larger bleed (100 or 120 uA) to 5.6 to 5.8 uA/V, against 3.5 uA/V on the schematic core.
+
+## Test-mode error from the buffer's gate lift
+
+What failed: with the gate lift as first built (10 uA into 20 kOhm, bypassed by 1 pF), the test mode read 6.9 and 7.2% at fast, against 5%.
+
+Cause: the lift passes 0.992 of tia_p at dc, set by the lift source's output conductance against 20 kOhm, and 0.943 above 10 MHz, set by the gate's own capacitance against the 1 pF. The test mode steps its codes at dc and compares them with the mid-band transimpedance, so the 5% shelf lands in its error.
+
+Fix: a 338 kOhm resistor from each gate to vss trims the dc gain to the capacitive divider's, and the lift current rose to 15 uA to keep the lift. The test mode reads 1.6% or less.
 
 ## Planted fault for the range source not drawn
 
