@@ -277,3 +277,12 @@ What failed: the planted fault that doubled each half's output MIM (13 x 10 or 6
 Cause: the new bank leaves the output capacitors only their own footprint.
 
 Fix: the circuit fault is now a buffer whose followers are entered at a tenth of their width, which the model agreement row catches (22% at fast against 10%). The buffer is not drawn, so the fault needs no layout.
+
+## Narrow follower fault no longer caught
+
+What failed: the planted fault that enters both buffer followers at a tenth of their width (W 9.6 um) was caught by model_agreement before the gate lift. With the lift it reads a model error of 2.3, 2.5 and 6.5% at typical, slow and fast against the 10% limit, and no other row fails.
+
+Cause: with the gates lifted 0.25 V, the narrow followers run in strong inversion with room to spare above the sinks, so the outputs' pole stays near 2.5 GHz and the receiver loses only about 3% of its bandwidth at fast.
+
+Fix: none. The fault stays in the configuration as a listed miss in signoff/pending. A new fault, the two gate-lift capacitors left out, guards the buffer's new part and is caught by the bandwidth row (0.14 GHz at typical).
+
