@@ -92,6 +92,9 @@ xreplica dummy_gate dummy_gate replica_source vdd sky130_fd_pr__pfet_01v8 w=2.9 
 xrreplica vdd replica_source vss sky130_fd_pr__res_high_po w=0.35 l=22
 xmd md_drain md_gate md_source vdd sky130_fd_pr__pfet_01v8 w=2.9 l=0.5 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38
 xrmd vdd md_source vss sky130_fd_pr__res_high_po w=0.35 l=22
+* ties md's source to vdd above a few hundred mhz, since its 22 kOhm leaves it open to the
+* wiring's pull toward vss and the replica gate, which let the supply reach pdd at fast
+xcms md_source vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * same cascode as mc's, so pd and pdd see the same drain and the same supply path
 xmdc pdd vcp md_drain vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 

@@ -964,6 +964,35 @@ hwire(MET2, mr_source_y, mr_source_x - 0.16, rmr_source[0] + 0.16, 0.32)
 vwire(MET2, rmr_source[0], mr_source_y + 0.16, rmr_source[1], 0.32)
 via1(*rmr_source)
 
+# md source capacitor below the flat resistor, its bottom plate on the range source's vdd riser
+cms = gm["xcms"]
+cms_x, cms_top = md_source_x - 0.5, rmr_lower - rmr["w"] / 2 - 1.5
+cms_right, cms_bottom = cms_x + cms["w"], cms_top - cms["l"]
+cms_tab = mr_source_y - 1.0
+vwire(MET1, md_source_x, cms_tab, md_head[1])
+via1(md_source_x, cms_tab)
+mim_tab(md_source_x, cms_tab, cms_top - 0.3)
+cms_row = cap_mim(cms_x, cms_bottom, cms, "bottom")
+hwire(MET2, cms_row, mr_right + 0.44, cms_x, 0.37)
+via1(mr_right + 0.6, cms_row)
+
+# vdd guard on the bottom plate
+# the top plate and its tab are ringed in met4 and floored in met3, because at fast every 0.1 fF
+# from md's source to the substrate adds about 0.1 uA/V of supply sensitivity
+box(MET3, cms_x - 0.9, cms_bottom - 0.9, cms_right + 0.9, cms_top + 0.9)
+box(MET3, md_source_x - 1.25, cms_top, md_source_x + 1.25, cms_tab - 0.55)
+box(MET4, cms_x - 0.8, cms_bottom - 0.8, cms_right + 0.8, cms_bottom - 0.3)
+box(MET4, cms_x - 0.8, cms_bottom - 0.8, cms_x - 0.3, cms_top + 0.8)
+box(MET4, cms_right + 0.3, cms_bottom - 0.8, cms_right + 0.8, cms_top + 0.8)
+box(MET4, cms_x - 0.8, cms_top + 0.3, md_source_x - 0.7, cms_top + 0.8)
+box(MET4, md_source_x + 0.7, cms_top + 0.3, cms_right + 0.8, cms_top + 0.8)
+for side in (-1, 1):
+    box(MET3, md_source_x + side * 0.55, cms_tab - 0.55, md_source_x + side * 0.85, cms_tab + 0.25)
+    box(MET4, md_source_x + side * 0.7, cms_top + 0.3, md_source_x + side * 1.2, cms_tab)
+for x in (cms_x - 0.55, cms_right + 0.55):
+    for y in (cms_bottom - 0.55, cms_top + 0.55):
+        via3(x, y)
+
 # balance_gm: replica sink, one vbn copy over the others in parallel
 replica_sinks = sorted(n for n in gm if n.startswith("xreplicasink"))
 sinks_r = [n for n in replica_sinks if gm[n]["nodes"][0] == dummy_gate]
