@@ -385,7 +385,7 @@ Once the range source had landed, the overload rows still failed at slow and typ
    * - 50
      - The accumulation capacitor helps only while the range cascode is off. At sf, 1.62 V, -20 C the bleed is near its limit, the cascode conducts 0.18 uA, and mr_drain's supply ripple still reaches pd.
      - moderate
-     - Not fixed. The crossed corner read 9.6 uA/V before and about 5.9 uA/V with the capacitor in an edited extraction (doc/failures.md).
+     - The crossed corner read 9.6 uA/V before, about 5.9 uA/V with the capacitor in an edited extraction, and 3.9 uA/V once a MIM also ties Md's source to vdd (case 57).
      - supply bench at the crossed corners (`make record-crossed`).
    * - 51
      - With 0.75 V native outputs the balancing pair's tail has about 0.27 V at slow and -20 C.
@@ -435,8 +435,8 @@ The final candidate keeps the lvt followers and lifts each follower's gate above
    * - 57
      - The supply row has little margin, and the lift sources hang from vdd.
      - serious
-     - A 10 uA lift moved the supply figure at fast and -20 C by less than 0.01 uA/V against the unlifted buffer. The row misses at fast (5.41 uA/V at -20 C) because the accumulation capacitor removed a pickup at pd that had cancelled another at fast, and it stays in signoff/pending (doc/failures.md).
-     - supply row at every corner and temperature; the drawn buffer is not built yet.
+     - A 10 uA lift moved the supply figure at fast and -20 C by less than 0.01 uA/V against the unlifted buffer. The accumulation capacitor took the slow figure from 6.38 to 4.64 uA/V but left fast at 5.41, where it traced to Md's 22 kOhm source lagging vdd (doc/failures.md). A 4 x 4 um MIM from Md's source to vdd brings the row to 4.24 uA/V at worst in CI and over the crossed corners.
+     - supply row at every corner and temperature, and the supply bench at the crossed corners; the drawn buffer is not built yet.
    * - 58
      - The accumulation capacitor may cut the balancing loop's phase margin just past the range source's handover.
      - moderate

@@ -1,6 +1,6 @@
 # basepeak
 
-basepeak is the receiver front end of a 1.25 Gb/s short-reach optical link on SKY130, built from 1.8 V devices on one 1.62 to 1.98 V supply. A slow on-chip photodiode, whose own bandwidth is 0.45 GHz, drives an under-damped shunt-feedback transimpedance amplifier (TIA). The TIA's damping factor is set near its floor, so its peaking lifts the response where the photodiode rolls off, and the receiver reaches 0.65 GHz and more with no equalizer. Each TIA half takes part of its current from a PMOS source on the bias line, which does not follow the supply, so its natural frequency spreads less over the corners. A matched TIA half on a dummy photodiode makes the output pseudo-differential. A DC-balancing loop cancels the mean photocurrent from the dark to 300 uA: a small source (Mc) carries the first tens of uA, and a wide, degenerated range source (Mr) takes over as the loop's hold node falls. A sink on the range source's drain and a cascode whose gate follows the TIA's input level keep it off pd at low light, and both inputs draw their balancing current through matched cascodes. Low-threshold source followers drive the data-recovery sampler. Each follower's gate is lifted about 0.25 V above its TIA output by a small current into a bypassed resistor, so the outputs can follow an overloaded zero and the balancing loop keeps the eye centred up to 400 uA peak-to-peak. A switched test-current injector with a small sequencer lets a production tester measure the transimpedance with no light.
+basepeak is the receiver front end of a 1.25 Gb/s short-reach optical link on SKY130, built from 1.8 V devices on one 1.62 to 1.98 V supply. A slow on-chip photodiode, whose own bandwidth is 0.45 GHz, drives an under-damped shunt-feedback transimpedance amplifier (TIA). The TIA's damping factor is set near its floor, so its peaking lifts the response where the photodiode rolls off, and the receiver reaches 0.65 GHz and more with no equalizer. Each TIA half takes part of its current from a PMOS source on the bias line, which does not follow the supply, so its natural frequency spreads less over the corners. A matched TIA half on a dummy photodiode makes the output pseudo-differential. A DC-balancing loop cancels the mean photocurrent from the dark to 300 uA: a small source (Mc) carries the first tens of uA, and a wide, degenerated range source (Mr) takes over as the loop's hold node falls. A sink on the range source's drain and a cascode whose gate follows the TIA's input level keep it off pd at low light, and both inputs draw their balancing current through matched cascodes, so the supply reaches the input at 4.3 uA/V or less. Low-threshold source followers drive the data-recovery sampler. Each follower's gate is lifted about 0.25 V above its TIA output by a small current into a bypassed resistor, so the outputs can follow an overloaded zero and the balancing loop keeps the eye centred up to 400 uA peak-to-peak. A switched test-current injector with a small sequencer lets a production tester measure the transimpedance with no light.
 
 ```
             vdd
@@ -42,7 +42,7 @@ The drawn core (both TIA halves and balance_gm) is simulated from its extracted 
 | Largest mean with the offset within 5 mV | beyond 300 uA | at least 250 uA | beyond 300 uA (every corner and temperature) |
 | Balancing loop phase margin, 250 uA mean | 64 deg | at least 60 deg | 62.2 deg (fast, 85 C) |
 | Low cutoff, 250 uA mean | 0.80 MHz | at most 2 MHz | 1.00 MHz (fast, 85 C) |
-| Supply sensitivity, 1 to 500 MHz, 12 uA mean | 3.5 uA/V | at most 5 uA/V | 5.4 uA/V (fast, -20 C), missed |
+| Supply sensitivity, 1 to 500 MHz, 12 uA mean | 1.9 uA/V | at most 5 uA/V | 4.2 uA/V (fast, -20 C) |
 | Overload, PRBS7 from 2 to 402 uA, eye and errors | 414 mV, 0 (-20 C) | at least 10 mV, no errors | 191 mV, 0 (slow, -20 C) |
 | Photodiode model alone into 50 Ohm | 0.451 GHz | 0.44 to 0.46 GHz | |
 | Model bandwidth against the transistors | 0.16 % | at most 10 % | 1.32 % (fast) |
@@ -51,7 +51,7 @@ The drawn core (both TIA halves and balance_gm) is simulated from its extracted 
 | Sequencer setup and hold slack, 5% derate | 12.05 ns, 0.16 ns | at least 0 | slow and fast cells |
 | Sequencer routing violations | 0 | 0 | |
 
-Every row of the specification is met. One row of the project's own is not: the supply sensitivity at fast reads 5.41, 5.22 and 5.08 uA/V at -20, 27 and 85 C (4.64 uA/V or less at slow and typical). signoff/pending lists it with its figures, so `signoff run signoff/basepeak.toml` ends SIGNOFF OPEN, and doc/failures.md gives the attempts. The planted faults are caught, including range cascodes entered at a fifth of their width, which the range row catches at slow, and the buffer's gate-lift capacitors left out, which the bandwidth row catches. The one exception, followers at a tenth of their width, no longer fails any row with the gate lift, and it stands in signoff/pending as a listed miss.
+Every row of the specification is met. Every row of the project's own is met too. The planted faults are caught, including range cascodes entered at a fifth of their width, which the range row catches at slow, and the buffer's gate-lift capacitors left out, which the bandwidth row catches. The one exception, followers at a tenth of their width, no longer fails any row with the gate lift, and it stands in signoff/pending as a listed miss, so `signoff run signoff/basepeak.toml` ends SIGNOFF OPEN.
 
 The bandwidth at slow and 85 C, the low edge of the window, keeps 15% above the limit on the extraction. At fast and -20 C, the high edge, the first -3 dB crossing is 1.04 GHz. The extracted capacitance from pd and fbp to tia_p is 0.45 fF, of which about 0.3 fF comes from the contacts of the overload clamps, against the 2 fF allowed. pd and fbp couple to pdd and fbn by 0.80 fF and tia_p to tia_n by 1.80 fF, within the 1 and 2 fF budgets. At slow the peaking figure is the TIA's own peak near 0.6 GHz. At typical and fast the response rises at most 0.7 dB. At a 250 uA mean the response peaks by 2.5 to 3.0 dB and the bandwidth is 0.715 to 0.856 GHz (ac bench at imean = 250u), which no row judges. The range cascode runs slightly into triode there, so pd sees the capacitor on the range source's drain through it.
 
@@ -59,7 +59,7 @@ Under overload the outputs can fall 0.29 V or more before the buffer's sinks sat
 
 The output offset at slow has a three sigma of 3.8 mV about its mean over the 40 samples. The buffer's gate lift and its sinks lie inside the balancing loop, so their mismatch does not reach the output. At a 12 uA mean the range source carries 11 to 53 uA, all of it in its 80 uA sink, and its cascode passes at most 0.17 uA to pd (schematic operating points at every corner and both temperature ends). The step on the hold node when freeze is released is 4 to 8 mV.
 
-At the 16 crossed corners and three temperatures the range stays beyond 300 uA and the bandwidth at 0.725 GHz or more, the supply row misses at the four high-rc crossings at -20 C (9.6 uA/V at the worst), the overload rows at 17 of 32 points, and the balancing loop's phase margin at 250 uA reads 59.6 deg at one point (datasheet, Crossed corners of the present design). The rest of the crossed-corner records and the other records were run on the previous design and have not been run again. The datasheet gives them as they were.
+At the 16 crossed corners and three temperatures the range stays beyond 300 uA, the bandwidth at 0.722 GHz or more, the supply figure at 4.24 uA/V or less, the overload eye at 191 mV or more with no errors at all 32 points, and the balancing loop's phase margin at 250 uA at 60.8 deg or more (datasheet, Crossed corners of the present design). The rest of the crossed-corner records and the other records were run on earlier designs and have not been run again. The datasheet gives them as they were.
 
 CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the planted faults) took 9 min 8 s and 13 min 22 s of wall time on 8 cores in two runs of the same design. It was not timed on 2 cores.
 
@@ -111,7 +111,7 @@ The SNR goal is met at every corner. RF at 4.2 kOhm (4.0 to 4.9 kOhm over the co
 
 ![core layout](doc/core_layout.png)
 
-The core is 100.0 by 83.2 um. The two halves' common-source and cascode fingers share one diffusion in an A B B A pattern, and their PMOS sources share one n-well in the same pattern. The pd bus runs in met3 and the pdd bus in met1, with a grounded met2 track between them, and tia_p and tia_n are bussed the same way, so a riser of one half passes the other half's bus two metal levels away. RL and RF sit in one bank with a vss guard between every two rows, under the two mirrored output capacitors. Each RF is folded into two rows (RL, RF, RF, RF, RF, RL, mirrored between the halves), so that both of its heads end beside its two overload clamps. Under the TIA, the cascodes of Mc, Md and the range source form one row mirrored about the TIA's centre line, so pd and pdd see the same drains and wiring. The range source, its bleed sink and the source resistors lie below that row, and the balancing OTA's input pair is common-centroid. Md's gate filter is placed in the column beside the OTA. The MOS capacitor on hold fills the column on the right, under Ch and the cascode gate capacitors, and the cascode gate biases are placed above it. An accumulation capacitor on the range source's drain sits in its own vss well to the right of the range source. `make layout` writes build/gds/core.gds from layout/core.py, which reads every device size from the cell netlists, and `make layout-png` draws the picture above. signoff/core.toml runs Magic's and KLayout's DRC, netgen's LVS and the extraction, and holds the core's own transimpedance at 50 MHz (70.9 dBOhm or more over the corners) to the specification's limit.
+The core is 100.0 by 83.2 um. The two halves' common-source and cascode fingers share one diffusion in an A B B A pattern, and their PMOS sources share one n-well in the same pattern. The pd bus runs in met3 and the pdd bus in met1, with a grounded met2 track between them, and tia_p and tia_n are bussed the same way, so a riser of one half passes the other half's bus two metal levels away. RL and RF sit in one bank with a vss guard between every two rows, under the two mirrored output capacitors. Each RF is folded into two rows (RL, RF, RF, RF, RF, RL, mirrored between the halves), so that both of its heads end beside its two overload clamps. Under the TIA, the cascodes of Mc, Md and the range source form one row mirrored about the TIA's centre line, so pd and pdd see the same drains and wiring. The range source, its bleed sink and the source resistors lie below that row, and the balancing OTA's input pair is common-centroid. Md's gate filter is placed in the column beside the OTA. The MOS capacitor on hold fills the column on the right, under Ch and the cascode gate capacitors, and the cascode gate biases are placed above it. An accumulation capacitor on the range source's drain sits in its own vss well to the right of the range source, and a small MIM from Md's source to vdd, ringed in met4 on vdd, sits over the resistor bank. `make layout` writes build/gds/core.gds from layout/core.py, which reads every device size from the cell netlists, and `make layout-png` draws the picture above. signoff/core.toml runs Magic's and KLayout's DRC, netgen's LVS and the extraction, and holds the core's own transimpedance at 50 MHz (70.9 dBOhm or more over the corners) to the specification's limit.
 
 ## Ports
 
@@ -129,7 +129,7 @@ The sequencer (rtl/sequencer.sv) has the ports clk (50 MHz tester clock), rst_n 
 
 ## Building and checking
 
-The project needs `signoff`, the sign-off command of this workplace, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. signoff/core.toml ends SIGNOFF PASS. signoff/basepeak.toml ends SIGNOFF OPEN, since the supply row of the project's own and the narrow-follower fault stand in signoff/pending. It also needs ngspice 45 with XSPICE and its Icarus co-simulation (ivlng), Icarus Verilog, make, Python 3 with numpy, scipy, pytest, matplotlib and klayout, Magic and netgen for the drawn core, and the SKY130 PDK under $PDK_ROOT.
+The project needs `signoff`, the sign-off command of this workplace, which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. signoff/core.toml ends SIGNOFF PASS. signoff/basepeak.toml ends SIGNOFF OPEN, since the narrow-follower fault stands in signoff/pending. It also needs ngspice 45 with XSPICE and its Icarus co-simulation (ivlng), Icarus Verilog, make, Python 3 with numpy, scipy, pytest, matplotlib and klayout, Magic and netgen for the drawn core, and the SKY130 PDK under $PDK_ROOT.
 
 - `make eye` runs the whole receiver's eye bench at the typical corner and prints the eye, the bit errors and the power.
 - `make test` is what CI runs: the pytest suite, then `signoff run` on each configuration in signoff/.

@@ -20,7 +20,7 @@ basepeak is the receiver front end of a 1.25 Gb/s short-reach optical link on SK
  sequencer.sv: clk, rst_n, test -> freeze, code[1:0], strobe
 ```
 
-Each TIA half is a cascoded common-source stage on an nfet_01v8_lvt device (W 68 um, L 0.15 um) with a 4.2 kOhm feedback resistor and a 0.13 pF output capacitor. Its current comes partly from a 3.3 kOhm load resistor and partly from a PMOS source on the bias line, which does not follow the supply, so the natural frequency spreads less over the corners. Two minimum lvt diodes across the feedback resistor stay off within about 0.3 V and limit the swing under overload. The second half sees only a dummy photodiode and gives the reference output. The balancing loop low-passes both buffer outputs, and a folded-cascode OTA integrates onto the hold node, whose capacitance is a 1.2 pF MIM and a MOS capacitor that inverts as the hold node falls. The hold node drives Mc, which sources the first tens of uA into pd, and the range source Mr (W 280 um, L 0.5 um, about 0.47 kOhm), which takes over above that. An 80 uA sink on Mr's drain takes its current at low light, and a cascode whose gate is one PMOS threshold below a replica of the TIA's input passes the rest to pd. Mc and the fixed source Md on pdd reach their inputs through matched cascodes on a vdd-referenced gate, and a copy of Mr's cascode loads pdd, so both inputs see the same junctions and the same supply path. The buffer's low-threshold source followers drive the sampler. Each follower's gate sits about 0.25 V above its TIA output, lifted by 15 uA from vbp into 20 kOhm, which a 1 pF MIM bypasses above 8 MHz and a 338 kOhm resistor to vss trims to the same gain at dc. The outputs then rest 0.29 V or more above vss, so an overloaded zero does not clip at the sinks before the TIA clips, and the loop, which averages the outputs, keeps the eye centred. An accumulation capacitor on Mr's drain keeps that node quiet at high frequency, so the supply does not reach pd through the range cascode's strips. In test mode the injector draws 0, 5, 10 or 15 uA from pd, mirrored from the tester's reference current, so a tester can measure the transimpedance with no light.
+Each TIA half is a cascoded common-source stage on an nfet_01v8_lvt device (W 68 um, L 0.15 um) with a 4.2 kOhm feedback resistor and a 0.13 pF output capacitor. Its current comes partly from a 3.3 kOhm load resistor and partly from a PMOS source on the bias line, which does not follow the supply, so the natural frequency spreads less over the corners. Two minimum lvt diodes across the feedback resistor stay off within about 0.3 V and limit the swing under overload. The second half sees only a dummy photodiode and gives the reference output. The balancing loop low-passes both buffer outputs, and a folded-cascode OTA integrates onto the hold node, whose capacitance is a 1.2 pF MIM and a MOS capacitor that inverts as the hold node falls. The hold node drives Mc, which sources the first tens of uA into pd, and the range source Mr (W 280 um, L 0.5 um, about 0.47 kOhm), which takes over above that. An 80 uA sink on Mr's drain takes its current at low light, and a cascode whose gate is one PMOS threshold below a replica of the TIA's input passes the rest to pd. Mc and the fixed source Md on pdd reach their inputs through matched cascodes on a vdd-referenced gate, and a copy of Mr's cascode loads pdd, so both inputs see the same junctions and the same supply path. The buffer's low-threshold source followers drive the sampler. Each follower's gate sits about 0.25 V above its TIA output, lifted by 15 uA from vbp into 20 kOhm, which a 1 pF MIM bypasses above 8 MHz and a 338 kOhm resistor to vss trims to the same gain at dc. The outputs then rest 0.29 V or more above vss, so an overloaded zero does not clip at the sinks before the TIA clips, and the loop, which averages the outputs, keeps the eye centred. An accumulation capacitor on Mr's drain keeps that node quiet at high frequency, so the supply does not reach pd through the range cascode's strips, and a small MIM ties Md's source to vdd, so Md's current does not follow the supply above a few hundred MHz. In test mode the injector draws 0, 5, 10 or 15 uA from pd, mirrored from the tester's reference current, so a tester can measure the transimpedance with no light.
 
 ## Pins
 
@@ -29,7 +29,7 @@ Each TIA half is a cascoded common-source stage on an nfet_01v8_lvt device (W 68
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 | pd | analog in | photodiode cathode, signal TIA input; light draws current out of pd |
 | pdd | analog in | dummy photodiode cathode, dummy TIA input |
-| outp, outn | analog out | differential output to the sampler, outp rises with light. The common mode rests at 0.29 V (slow, -20 C) to 0.51 V (fast, 85 C), and at 0.115 to 0.206 V over the crossed corners, so the sampler's input pair must be PMOS. Each output is specified into 50 fF. |
+| outp, outn | analog out | differential output to the sampler, outp rises with light. The common mode rests at 0.29 V (slow, -20 C) to 0.51 V (fast, 85 C), which are also its extremes over the crossed corners, so the sampler's input pair must be PMOS. Each output is specified into 50 fF. |
 | iref | analog in | 5 uA test reference current, sourced by the tester into the pin. It must be applied at least 5 us before TEST rises, so that the pin and the mirror have settled. |
 | freeze | logic in | 1 holds the balancing loop (Ch keeps the hold node, which drives Mc and the range source) |
 | code0, code1 | logic in | injector code, 5 uA a unit drawn from pd |
@@ -66,7 +66,7 @@ The conditions are those of the benches unless a row says otherwise: the photodi
 | Total power | during the eye run | 3.26 mW | | at most 10 mW | extracted | eye |
 | Output common mode | (outp + outn) / 2, three temperatures | 0.378 V | 0.289 to 0.506 V | | extracted | ac |
 | Input range | largest mean with the output offset within 5 mV, dc sweep to 300 uA, three temperatures | beyond 300 uA | beyond 300 uA | at least 250 uA | extracted | balance_range |
-| Supply sensitivity | input-referred current per volt on vdd, 1 to 500 MHz, 12 uA mean, three temperatures | 3.5 uA/V | 5.4 uA/V (fast, -20 C, at 500 MHz), missed | at most 5 uA/V | extracted | supply |
+| Supply sensitivity | input-referred current per volt on vdd, 1 to 500 MHz, 12 uA mean, three temperatures | 1.9 uA/V | 4.2 uA/V (fast, -20 C, near 10 MHz) | at most 5 uA/V | extracted | supply |
 | Overload eye and errors | PRBS7 from 2 to 402 uA after the loop settles, -20 and 85 C | 414 mV, 0 (-20 C) | 191 mV, 0 (slow, -20 C) | at least 10 mV, no errors | extracted | overload |
 | Balancing loop phase margin | loop broken at the low-pass inputs, 12 uA mean, three temperatures | 87 deg | 86.6 deg (fast, 85 C) | at least 60 deg | extracted | loop |
 | Balancing loop phase margin at 250 uA | as above, 250 uA mean | 64 deg | 62.2 deg (fast, 85 C) | at least 60 deg | extracted | loop |
@@ -86,7 +86,7 @@ The conditions are those of the benches unless a row says otherwise: the photodi
 | Sequencer testbench failures | self-checking testbench against a reference model | 0 | | 0 | RTL | sequencer |
 | Sequencer outputs unknown after reset | Icarus reset test | 0 | | 0 | RTL | sequencer |
 
-At slow the peaking is the TIA's own peak near 0.6 GHz, because the half's open-loop gain is highest there and its damping lowest. The TIA loop's phase margin is low by design, since the damping factor of 0.25 to 0.30 is what lifts the photodiode's roll-off. At a 250 uA mean the response peaks by 2.5 to 3.0 dB and the bandwidth is 0.715 to 0.856 GHz, which no row judges. The supply row misses at fast (5.41, 5.22 and 5.08 uA/V at -20, 27 and 85 C), and signoff/pending lists it. doc/failures.md gives the attempts.
+At slow the peaking is the TIA's own peak near 0.6 GHz, because the half's open-loop gain is highest there and its damping lowest. The TIA loop's phase margin is low by design, since the damping factor of 0.25 to 0.30 is what lifts the photodiode's roll-off. At a 250 uA mean the response peaks by 2.5 to 3.0 dB and the bandwidth is 0.715 to 0.856 GHz, which no row judges. The supply figure is 4.24 uA/V at worst in CI and over the crossed corners.
 
 ## Typical performance
 
@@ -96,7 +96,7 @@ The receiver's response at every corner and temperature, extracted core (`make p
 
 ![response at 12 and 250 uA](response_range.png)
 
-The response at slow with a 12 uA and a 250 uA mean, at -20, 27 and 85 C, extracted core (`make plots`, from the ac bench). At 250 uA the range source carries the light, the low cutoff moves up to about 0.66 MHz, and the balancing loop's bump near 2 MHz reaches about 2.7 dB, while the response above 10 MHz stays as at 12 uA.
+The response at slow with a 12 uA and a 250 uA mean, at -20, 27 and 85 C, extracted core (`make plots`, from the ac bench). At 250 uA the range source carries the light, the low cutoff moves up to about 0.66 MHz, and the balancing loop's bump near 2 MHz reaches about 2.5 dB. Above 200 MHz the TIA's peak is about 1.5 dB lower than at 12 uA, because pd sees the capacitor on the range source's drain through the range cascode, which runs slightly into triode there, and the bandwidth at 85 C is 0.715 GHz against 0.751 GHz.
 
 ![eye at typical](eye_typical.png)
 
@@ -138,22 +138,22 @@ These sweeps are too long for CI. They run once with `make records` (records/rec
 
 ### Crossed corners of the present design
 
-The new rows ran at the 16 crossings of records/crossed_corners.toml (ss, ff, sf and fs at 1.62 and 1.98 V with high and low resistance and capacitance), at -20, 27 and 85 C, with `signoff sim records/crossed.toml supply loop ac balance_range overload --corner ...` on the present design (extracted core, the other blocks schematic). The rest of `make record-crossed` and `make record-crossed-sweeps` has not been run on it.
+The rows below ran at the 16 crossings of records/crossed_corners.toml (ss, ff, sf and fs at 1.62 and 1.98 V with high and low resistance and capacitance), at -20, 27 and 85 C, with `signoff sim records/crossed.toml ac loop supply overload balance_range --corner ...` on the present design (extracted core, the other blocks schematic). The supply bench ran again once Md's source had its MIM. The rest of `make record-crossed` and `make record-crossed-sweeps` has not been run on it.
 
 | Figure | Worst over the crossings | Where | Worst in CI | Limit |
 |---|---|---|---|---|
 | Largest mean with the offset within 5 mV | beyond 300 uA at all 48 points | | beyond 300 uA | at least 250 uA |
-| Balancing loop phase margin, 250 uA mean | 59.6 deg, the one point below 60 | fs, 1.98 V, high rc, 85 C | 61.0 deg | at least 60 deg |
-| Low cutoff, 250 uA mean | 1.08 MHz | fs, 1.98 V, low rc, 85 C | 1.03 MHz | at most 2 MHz |
-| Supply sensitivity, 1 to 500 MHz | 9.6 uA/V, above 5 uA/V at 4 of 48 points | sf, 1.62 V, high rc, -20 C | 6.4 uA/V | at most 5 uA/V |
-| Overload, PRBS7 from 2 to 402 uA | 64 errors, eye -7.2 mV, 17 of 32 points miss | ss, 1.62 V, high rc, 85 C | 64 errors | no errors, at least 10 mV |
-| Bandwidth, 12 uA mean | 0.725 GHz | ff, 1.62 V, high rc, 85 C | 0.750 GHz | at least 0.65 GHz |
-| Peaking, 12 uA mean | 2.11 dB | ss, 1.98 V, high rc, 85 C | 2.10 dB | at most 3 dB |
-| Mid-band transimpedance | 69.0 dBOhm | ss, 1.62 V, low rc, -20 C | 69.3 dBOhm | at least 60 dBOhm |
-| Balancing loop phase margin, 12 uA mean | 83.0 deg | sf, 1.62 V, high rc, -20 C | 86.6 deg | at least 60 deg |
-| TIA loop phase margin | 25.4 deg | ss, 1.98 V, high rc, -20 C | 26.9 deg | recorded |
+| Balancing loop phase margin, 250 uA mean | 60.8 deg | fs, 1.98 V, high rc, 85 C | 62.2 deg | at least 60 deg |
+| Low cutoff, 250 uA mean | 1.06 MHz | fs, 1.98 V, low rc, 85 C | 1.00 MHz | at most 2 MHz |
+| Supply sensitivity, 1 to 500 MHz | 4.24 uA/V | ff, 1.98 V, low rc, -20 C | 4.24 uA/V | at most 5 uA/V |
+| Overload, PRBS7 from 2 to 402 uA | no errors at all 32 points, eye 191 mV | ss, 1.62 V, high rc, -20 C | 191 mV | no errors, at least 10 mV |
+| Bandwidth, 12 uA mean | 0.722 GHz | ff, 1.62 V, high rc, 85 C | 0.751 GHz | at least 0.65 GHz |
+| Peaking, 12 uA mean | 2.19 dB | ss, 1.62 V, high rc, 85 C | 2.19 dB | at most 3 dB |
+| Mid-band transimpedance | 68.8 dBOhm | ff, 1.62 V, low rc, -20 C | 68.9 dBOhm | at least 60 dBOhm |
+| Balancing loop phase margin, 12 uA mean | 81.2 deg | sf, 1.62 V, high rc, -20 C | 86.6 deg | at least 60 deg |
+| TIA loop phase margin | 25.8 deg | ss, 1.98 V, high rc, -20 C | 27.3 deg | recorded |
 
-The supply sensitivity misses at the high-rc crossings at -20 C, and the overload at every high-rc crossing and at ss, 1.62 V, low rc, 85 C, which matches the misses in CI. The balancing loop's phase margin at 250 uA, 1 deg above its limit in CI, falls 0.4 deg below it at one crossing. The bandwidth keeps 6% above the 0.683 GHz that the design aims for after the macro is drawn.
+Every row holds at every crossing. The balancing loop's phase margin at 250 uA keeps 0.8 deg at its worst crossing, and the bandwidth keeps 6% above the 0.683 GHz that the design aims for after the macro is drawn.
 
 ### Test mode over mismatch
 

@@ -227,16 +227,14 @@ Fix: the clamps across RF above. RF 3.5 kOhm was also tried (typical clean witho
 
 What failed: the supply row read 6.38 uA/V at slow and -20 C, at 500 MHz, on the extracted core, against 4.1 uA/V or less on the schematic core. Once that was fixed, it read 5.41, 5.22 and 5.08 uA/V at fast and -20, 27 and 85 C.
 
-Cause: the range cascode's interleaved strips put 1.23 fF from pd to mr_drain in the extraction, where the dummy cascode's strips put the same coupling from pdd to vss. At a 12 uA mean mr_drain follows vdd above 100 MHz through the range source's large drain junction to its vdd well. Setting that one coupling to zero in the extracted netlist gave 4.37 uA/V at slow and -20 C. At fast the same pickup had cancelled another of the opposite sign. Dropping the extracted wiring capacitances of the balancing source in an edited netlist took fast and -20 C from 5.41 to 3.93 uA/V, and the schematic core reads 3.88 there, so the rest is spread over the balancing source's wiring (Mc's drain and source against Md's, hold, vcp, vcr and the replica's gate each move it by 0.4 to 1.6 uA/V, in both directions).
+Cause: the range cascode's interleaved strips put 1.23 fF from pd to mr_drain in the extraction, where the dummy cascode's strips put the same coupling from pdd to vss. At a 12 uA mean mr_drain follows vdd above 100 MHz through the range source's large drain junction to its vdd well. Setting that one coupling to zero in the extracted netlist gave 4.37 uA/V at slow and -20 C. At fast the same pickup had cancelled another of the opposite sign. Dropping groups of the balancing source's extracted wiring capacitances in an edited netlist traced that one to Md's source, which hangs from vdd through 22 kOhm: its 0.33 fF to vss and 0.41 fF to the replica's gate let it lag vdd, so Md's current followed the supply. Dropping those two alone gave 4.71 and 4.93 uA/V at fast and -20 C.
 
-Fix: an accumulation capacitor (PMOS W 8 L 8, gate on mr_drain, its own well on vss) keeps mr_drain quiet. The drawn core reads 4.64, 3.61 and 3.25 uA/V at slow and -20, 27 and 85 C, and 3.75 uA/V or less at typical. At a 250 uA mean, where the range cascode conducts slightly into triode, the capacitor lowers the extracted bandwidth from 0.727 to 0.715 GHz at slow and 85 C and from 1.002 to 0.819 GHz at fast and -20 C. No row judges that bandwidth. The row stays in signoff/pending at fast. The attempts:
+Fix: an accumulation capacitor (PMOS W 8 L 8, gate on mr_drain, its own well on vss) keeps mr_drain quiet, and a 4 x 4 um MIM from Md's source to vdd ties that node to the supply above a few hundred MHz. The MIM is ringed in met4 and floored in met3 on vdd, because its first drawing added 0.7 fF from the source to the substrate and gave almost nothing. The drawn core reads 4.24, 3.97 and 3.70 uA/V at fast, 2.83, 1.54 and 1.07 uA/V at slow, and 4.24 uA/V at worst over the 48 crossed points (`signoff sim records/crossed.toml supply`). The noise at typical and 85 C rose from 0.244 to 0.245 uA. At a 250 uA mean, where the range cascode conducts slightly into triode, the accumulation capacitor lowers the extracted bandwidth from 0.727 to 0.715 GHz at slow and 85 C and from 1.002 to 0.819 GHz at fast and -20 C, which no row judges. Attempts on the way:
 
 - A dummy range source and cascode on pdd (notes above), which left the dummy's own paths.
-- The capacitor at other sizes, in edited extractions: an ideal 0.03 to 0.15 pF traded fast against slow (4.70 and 5.78 uA/V at 0.03 pF, 5.15 and 4.98 at 0.15 pF, fast and slow at -20 C), and L 4 to 6 um read 5.09 to 5.27 at fast. No size met both.
-- Equalising single couplings in edited extractions (tia_p and tia_n to vdd, vss and vbp, pd and pdd to vss and vcas, Mc's drain-source coupling against Md's) moved fast and -20 C by 0.15 uA/V at most. Copying every coupling of the signal half onto the dummy half left it at 5.49.
-- The buffer's gate lift, which hangs from vdd, moved the figure by less than 0.01 uA/V.
-
-At sf, 1.62 V, high rc and -20 C the bleed is near its limit at a 12 uA mean, the range cascode conducts 0.18 uA, and the supply figure there read 9.6 uA/V before the capacitor. The capacitor brings it to about 5.9 uA/V in an edited extraction, and a larger bleed (100 or 120 uA) to 5.6 to 5.8 uA/V, against 3.5 uA/V on the schematic core.
+- The accumulation capacitor alone, at other sizes in edited extractions: an ideal 0.03 to 0.15 pF traded fast against slow (4.70 and 5.78 uA/V at 0.03 pF, 5.15 and 4.98 at 0.15 pF, fast and slow at -20 C), and L 4 to 6 um read 5.09 to 5.27 at fast.
+- Equalising single couplings of the two halves in edited extractions (tia_p and tia_n to vdd, vss and vbp, pd and pdd to vss and vcas, Mc's drain-source coupling against Md's) moved fast and -20 C by 0.15 uA/V at most.
+- A larger bleed (100 or 120 uA) at sf, 1.62 V, high rc and -20 C, where the range cascode conducted 0.18 uA, brought that crossed point only from 5.9 to 5.6 uA/V. The MIM on Md's source brought it to 3.9 uA/V.
 
 ## Test-mode error from the buffer's gate lift
 
