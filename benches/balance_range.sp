@@ -7,7 +7,7 @@ iphoto 0 light dc 0
 
 .control
 save outp outn xdut.xcore.xbalance_hold
-dc iphoto 0 300u 10u
+dc iphoto 0 300u 20u
 let offset = v(outp) - v(outn)
 let mc_gate = v(xdut.xcore.xbalance_hold)
 set wr_singlescale

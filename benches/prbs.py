@@ -10,7 +10,7 @@ EDGE = 80e-12 / 0.6   # 80 ps from 20 to 80 %, taken as a straight ramp
 # overload levels, and the patterns that settle the balancing loop first
 OVERLOAD_LOW = 2e-6
 OVERLOAD_HIGH = 402e-6
-SETTLE_PATTERNS = 16
+SETTLE_PATTERNS = 12
 
 
 def prbs7(length=127, seed=0x7F):

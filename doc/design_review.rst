@@ -239,7 +239,7 @@ The receiver that first signed off with the core extracted was read device by de
      - The supply reached the differential output at 0.02 to 0.03 V/V from 1 MHz to 500 MHz, 6 to 20 uA/V at the input, rising with the mean photocurrent. Mc, short and lightly degenerated, drew a supply-dependent current into pd that the long Md did not copy on pdd.
      - moderate
      - Mc and Md are cascoded alike on a vdd-referenced gate (vcp), and the range source's cascodes on pd and pdd share one gate (vcr).
-     - supply bench and the supply_sensitivity row at every corner and temperature (5 uA/V at most from 1 to 500 MHz at a 12 uA mean). The row reads 2.9 to 4.5 uA/V except 6.4 uA/V at slow and -20 C on the extracted core, and stands in signoff/pending.
+     - supply bench and the supply_sensitivity row at every corner and temperature (5 uA/V at most from 1 to 500 MHz at a 12 uA mean). The row reads 1.1 to 4.2 uA/V on the extracted core once mr_drain and Md's source are tied down (case 57).
    * - 31
      - In the extracted core tia_p coupled to tia_n by 6.5 fF and pd and fbp to pdd and fbn by 3.4 fF, from parallel met2 buses, against a bridge of 0.07 fF within a half.
      - minor
@@ -303,8 +303,8 @@ The plan for a wider input range, the model's SNR goal and supply rejection was 
    * - 40
      - At 400 uA peak-to-peak the TIA clips its zero level, so the loop is asked for more than the mean, and it settles only after several time constants.
      - moderate
-     - The overload bench settles the loop on 40 square periods and then 12 patterns before the two it judges, and prints hold's final level and drift.
-     - overload_function and overload_eye at every corner and both temperature ends. overload_function is in signoff/pending (slow).
+     - The overload bench settles the loop on 12 patterns of PRBS7 before the two it judges, and prints hold's final level and drift.
+     - overload_function and overload_eye at every corner and both temperature ends.
    * - 41
      - The model bench listed the blocks but not basepeak, so once the macro is drawn its response would miss the macro's wiring.
      - minor
@@ -333,8 +333,8 @@ The changed balancing source (an earlier candidate, in which a source follower l
    * - 43
      - With the zero level clipped, the balancing current is 402 uA less the clip level, more than the 250 uA that the range row holds.
      - serious
-     - The range source covers more than 300 uA. The overload rows still fail at slow and typical, where the eye is not centred (doc/failures.md).
-     - overload_function and overload_eye; overload_function is in signoff/pending.
+     - The range source covers more than 300 uA. The overload eye is centred once the buffer's gates are lifted (case 60).
+     - overload_function and overload_eye, met once the buffer's gates are lifted (case 60).
    * - 44
      - A cascode with its gate on vss is in triode at 85 C, so the range source's drain junction sits on pd (15 to 46 fF at fast), and its dummy conducts in reverse.
      - serious
@@ -344,7 +344,7 @@ The changed balancing source (an earlier candidate, in which a source follower l
      - Supply rejection at 500 MHz stays above 5 uA/V while the range source's leakage keeps its cascode conducting.
      - serious
      - The sink above keeps the cascode off, so the leakage never reaches pd.
-     - supply_sensitivity row at every corner and temperature (in signoff/pending at slow and -20 C).
+     - supply_sensitivity row at every corner and temperature (met once mr_drain and Md's source are tied down, case 57).
    * - 46
      - With the follower, hold sat 0.11 V below the OTA's ceiling in the dark at fast and 85 C, too little for offsets of one sign.
      - moderate

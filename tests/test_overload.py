@@ -14,7 +14,7 @@ JUDGED = SETTLED + PERIOD
 END = prbs.START + len(prbs.overload_pattern()) * prbs.UNIT_INTERVAL
 
 
-def waveform(level=0.05, flipped=None, hold_slope=0.0, begin=0.5e-6, stop=END + 4e-9):
+def waveform(level=0.05, flipped=None, hold_slope=0.0, begin=0.1e-6, stop=END + 4e-9):
     """Ideal NRZ of the overload pattern with 1 ps edges, and a hold line that ramps."""
     bits = prbs.overload_pattern()
     edges = prbs.START + np.arange(len(bits)) * prbs.UNIT_INTERVAL

@@ -55,7 +55,7 @@ Every row of the specification is met. Every row of the project's own is met too
 
 The bandwidth at slow and 85 C, the low edge of the window, keeps 15% above the limit on the extraction. At fast and -20 C, the high edge, the first -3 dB crossing is 1.04 GHz. The extracted capacitance from pd and fbp to tia_p is 0.45 fF, of which about 0.3 fF comes from the contacts of the overload clamps, against the 2 fF allowed. pd and fbp couple to pdd and fbn by 0.80 fF and tia_p to tia_n by 1.80 fF, within the 1 and 2 fF budgets. At slow the peaking figure is the TIA's own peak near 0.6 GHz. At typical and fast the response rises at most 0.7 dB. At a 250 uA mean the response peaks by 2.5 to 3.0 dB and the bandwidth is 0.715 to 0.856 GHz (ac bench at imean = 250u), which no row judges. The range cascode runs slightly into triode there, so pd sees the capacitor on the range source's drain through it.
 
-Under overload the outputs can fall 0.29 V or more before the buffer's sinks saturate, about twice the room of unlifted followers, so the loop's average no longer asks for far more than the mean, and the worst eye is 191 mV with no errors (slow, -20 C). The bench lets the loop settle on 16 patterns before it judges two.
+Under overload the outputs can fall 0.29 V or more before the buffer's sinks saturate, about twice the room of unlifted followers, so the loop's average no longer asks for far more than the mean, and the worst eye is 191 mV with no errors (slow, -20 C). The bench lets the loop settle on 12 patterns before it judges two, and hold then moves 1.2 mV or less over the judged ones.
 
 The output offset at slow has a three sigma of 3.8 mV about its mean over the 40 samples. The buffer's gate lift and its sinks lie inside the balancing loop, so their mismatch does not reach the output. At a 12 uA mean the range source carries 11 to 53 uA, all of it in its 80 uA sink, and its cascode passes at most 0.17 uA to pd (schematic operating points at every corner and both temperature ends). The step on the hold node when freeze is released is 4 to 8 mV.
 
