@@ -276,11 +276,10 @@ Cause: the new bank leaves the output capacitors only their own footprint.
 
 Fix: the circuit fault is now a buffer whose followers are entered at a tenth of their width, which the model agreement row catches (22% at fast against 10%). The buffer is not drawn, so the fault needs no layout.
 
-## Narrow follower fault no longer caught
+## Narrow follower fault no longer caught by the model
 
-What failed: the planted fault that enters both buffer followers at a tenth of their width (W 9.6 um) was caught by model_agreement before the gate lift. With the lift it reads a model error of 2.3, 2.5 and 6.5% at typical, slow and fast against the 10% limit, and no other row fails.
+What failed: the planted fault that enters both buffer followers at a tenth of their width (W 9.6 um) was caught by model_agreement before the gate lift. With the lift it reads a model error of 2.3, 2.5 and 6.5% at typical, slow and fast against the 10% limit.
 
-Cause: with the gates lifted 0.25 V, the narrow followers run in strong inversion with room to spare above the sinks, so the outputs' pole stays near 2.5 GHz and the receiver loses only about 3% of its bandwidth at fast.
+Cause: with the gates lifted, the narrow followers run in strong inversion with room above the sinks at rest, so the outputs' pole stays near 2.5 GHz and the receiver loses only about 3% of its bandwidth at fast.
 
-Fix: none. The fault stays in the configuration as a listed miss in signoff/pending. A new fault, the two gate-lift capacitors left out, guards the buffer's new part and is caught by the bandwidth row (0.14 GHz at typical).
-
+Fix: the narrow followers' larger gate-source drop eats the room that the lift gives the outputs under overload, and the overload bench reads 53 and 16 errors at slow (eye -5.2 and 56 mV at -20 and 85 C). The fault now names overload_function, which catches it. A second fault, the two gate-lift capacitors left out, guards the lift itself and is caught by the bandwidth row (0.14 GHz at typical).
