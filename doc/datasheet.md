@@ -64,7 +64,7 @@ The conditions are those of the benches unless a row says otherwise: the photodi
 | Vertical eye | PRBS7 at 1.25 Gb/s, 2 to 22 uA, -20 and 85 C as well | 54.1 mV | 51.3 mV (slow, -20 C) | at least 10 mV | extracted | eye |
 | Bit errors | as the eye | 0 | 0 | 0 | extracted | eye |
 | Total power | during the eye run | 3.26 mW | | at most 10 mW | extracted | eye |
-| Output common mode | (outp + outn) / 2, three temperatures | 0.378 V | 0.289 to 0.506 V | | extracted | ac |
+| Output common mode | (outp + outn) / 2, three temperatures | 0.378 V | 0.289 to 0.506 V | at least 0.25 V (project's row) | extracted | ac |
 | Input range | largest mean with the output offset within 5 mV, dc sweep to 300 uA, three temperatures | beyond 300 uA | beyond 300 uA | at least 250 uA | extracted | balance_range |
 | Supply sensitivity | input-referred current per volt on vdd, 1 to 500 MHz, 12 uA mean, three temperatures | 1.9 uA/V | 4.2 uA/V (fast, -20 C, near 10 MHz) | at most 5 uA/V | extracted | supply |
 | Overload eye and errors | PRBS7 from 2 to 402 uA after the loop settles, -20 and 85 C | 414 mV, 0 (-20 C) | 191 mV, 0 (slow, -20 C) | at least 10 mV, no errors | extracted | overload |
