@@ -451,7 +451,7 @@ The final candidate keeps the lvt followers and lifts each follower's gate above
      - At slow and -20 C the sinks keep 95% of their current only down to 0.15 V, so a 0.27 V output leaves zeros 0.12 V of room.
      - moderate
      - The lift current is 15 uA, so the outputs rest 0.29 V above vss at slow and -20 C (0.51 V at fast and 85 C). The overload eye there is 190 mV with ones 47 mV above the slicer.
-     - overload rows at slow and -20 C.
+     - overload rows at slow and -20 C, and the output_common_mode row (at least 0.25 V) at every corner and temperature.
    * - 61
      - The low cutoff at 250 uA could reach the 2 MHz limit.
      - moderate
@@ -470,7 +470,7 @@ The final candidate keeps the lvt followers and lifts each follower's gate above
    * - 64
      - The lift network adds 106 to 124 uV rms per output from 1 MHz to 1 GHz, mostly below 8 MHz.
      - minor
-     - Accepted. The noise row reads 0.244 uA at worst (typical, 85 C).
+     - Accepted. The noise row reads 0.245 uA at worst (typical, 85 C).
      - noise row.
    * - 65
      - The lift mismatch (5 mV sigma) is nulled by the loop, which then needs time to settle in the offset run.

@@ -33,7 +33,7 @@ The drawn core (both TIA halves and balance_gm) is simulated from its extracted 
 | Bandwidth, photodiode attached | 0.899 GHz | at least 0.65 GHz | 0.751 GHz (slow, 85 C) |
 | Peaking above mid-band | 0.61 dB | at most 3 dB | 2.19 dB (slow, 85 C) |
 | Low cutoff of the balancing loop, 12 uA mean | 0.11 MHz | at most 2 MHz | 0.15 MHz (fast, 85 C) |
-| Input-referred noise, 1 MHz to 1 GHz | 0.229 uA | at most 0.4 uA | 0.244 uA (typical, 85 C) |
+| Input-referred noise, 1 MHz to 1 GHz | 0.229 uA | at most 0.4 uA | 0.245 uA (typical, 85 C) |
 | Balancing loop phase margin, 12 uA mean | 87 deg | at least 60 deg | 86.6 deg (fast, 85 C) |
 | TIA loop phase margin | 30 deg | recorded | 27 deg (slow, -20 C) |
 | Bias start-up time | 0.30 us | at most 2 us | 0.44 us (slow) |
@@ -44,7 +44,7 @@ The drawn core (both TIA halves and balance_gm) is simulated from its extracted 
 | Low cutoff, 250 uA mean | 0.80 MHz | at most 2 MHz | 1.00 MHz (fast, 85 C) |
 | Supply sensitivity, 1 to 500 MHz, 12 uA mean | 1.9 uA/V | at most 5 uA/V | 4.2 uA/V (fast, -20 C) |
 | Output common mode, 12 uA mean | 0.378 V | at least 0.25 V | 0.289 V (slow, -20 C) |
-| Overload, PRBS7 from 2 to 402 uA, eye and errors | 414 mV, 0 (-20 C) | at least 10 mV, no errors | 191 mV, 0 (slow, -20 C) |
+| Overload, PRBS7 from 2 to 402 uA, eye and errors | 414 mV, 0 (-20 C) | at least 10 mV, no errors | 193 mV, 0 (slow, -20 C) |
 | Photodiode model alone into 50 Ohm | 0.451 GHz | 0.44 to 0.46 GHz | |
 | Model bandwidth against the transistors | 0.16 % | at most 10 % | 1.32 % (fast) |
 | Model SNR at 5 uA peak-to-peak | 22.7 | at least 20 | 21.1 (fast) |
@@ -56,13 +56,13 @@ Every row of the specification and every row of the project's own is met. Every 
 
 The bandwidth at slow and 85 C, the low edge of the window, keeps 15% above the limit on the extraction. At fast and -20 C, the high edge, the first -3 dB crossing is 1.04 GHz. The extracted capacitance from pd and fbp to tia_p is 0.45 fF, of which about 0.3 fF comes from the contacts of the overload clamps, against the 2 fF allowed. pd and fbp couple to pdd and fbn by 0.80 fF and tia_p to tia_n by 1.80 fF, within the 1 and 2 fF budgets. At slow the peaking figure is the TIA's own peak near 0.6 GHz. At typical and fast the response rises at most 0.7 dB. At a 250 uA mean the response peaks by 2.5 to 3.0 dB and the bandwidth is 0.715 to 0.856 GHz (ac bench at imean = 250u), which no row judges. The range cascode runs slightly into triode there, so pd sees the capacitor on the range source's drain through it.
 
-Under overload the outputs can fall 0.29 V or more before the buffer's sinks saturate, about twice the room of unlifted followers, so the loop's average no longer asks for far more than the mean, and the worst eye is 191 mV with no errors (slow, -20 C). The bench lets the loop settle on 12 patterns before it judges two, and hold then moves 1.2 mV or less over the judged ones.
+Under overload the outputs can fall 0.29 V or more before the buffer's sinks saturate, about twice the room of unlifted followers, so the loop's average no longer asks for far more than the mean, and the worst eye is 193 mV with no errors (slow, -20 C). The bench lets the loop settle on 12 patterns before it judges two, and hold then moves 1.2 mV or less over the judged ones.
 
 The output offset at slow has a three sigma of 3.8 mV about its mean over the 40 samples. The buffer's gate lift and its sinks lie inside the balancing loop, so their mismatch does not reach the output. At a 12 uA mean the range source carries 11 to 53 uA, all of it in its 80 uA sink, and its cascode passes at most 0.17 uA to pd (schematic operating points at every corner and both temperature ends). The step on the hold node when freeze is released is 4 to 8 mV.
 
 At the 16 crossed corners and three temperatures the range stays beyond 300 uA, the bandwidth at 0.722 GHz or more, the supply figure at 4.24 uA/V or less, the overload eye at 191 mV or more with no errors at all 32 points, and the balancing loop's phase margin at 250 uA at 60.8 deg or more (datasheet, Crossed corners of the present design). The rest of the crossed-corner records and the other records were run on earlier designs and have not been run again. The datasheet gives them as they were.
 
-CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the planted faults) took 9 min 8 s and 13 min 22 s of wall time on 8 cores in two runs of the same design. It was not timed on 2 cores.
+CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the planted faults) took 13 min 8 s of wall time on 8 cores. It was not timed on 2 cores.
 
 ![eye at typical](doc/eye_typical.png) ![response over the corners](doc/response_corners.png)
 

@@ -60,14 +60,14 @@ The conditions are those of the benches unless a row says otherwise: the photodi
 | Peaking above mid-band | whole response, three temperatures | 0.61 dB | 2.19 dB (slow, 85 C) | at most 3 dB | extracted | ac |
 | Low cutoff | balancing loop, 12 uA mean, three temperatures | 0.11 MHz | 0.15 MHz (fast, 85 C) | at most 2 MHz | extracted | ac |
 | Low cutoff at 250 uA | balancing loop, 250 uA mean, three temperatures | 0.80 MHz | 1.00 MHz (fast, 85 C) | at most 2 MHz | extracted | ac |
-| Input-referred noise | 1 MHz to 1 GHz, .noise, three temperatures | 0.229 uA | 0.244 uA (typical, 85 C) | at most 0.4 uA | extracted | noise |
+| Input-referred noise | 1 MHz to 1 GHz, .noise, three temperatures | 0.229 uA | 0.245 uA (typical, 85 C) | at most 0.4 uA | extracted | noise |
 | Vertical eye | PRBS7 at 1.25 Gb/s, 2 to 22 uA, -20 and 85 C as well | 54.1 mV | 51.3 mV (slow, -20 C) | at least 10 mV | extracted | eye |
 | Bit errors | as the eye | 0 | 0 | 0 | extracted | eye |
 | Total power | during the eye run | 3.26 mW | | at most 10 mW | extracted | eye |
 | Output common mode | (outp + outn) / 2, three temperatures | 0.378 V | 0.289 to 0.506 V | at least 0.25 V (project's row) | extracted | ac |
 | Input range | largest mean with the output offset within 5 mV, dc sweep to 300 uA, three temperatures | beyond 300 uA | beyond 300 uA | at least 250 uA | extracted | balance_range |
 | Supply sensitivity | input-referred current per volt on vdd, 1 to 500 MHz, 12 uA mean, three temperatures | 1.9 uA/V | 4.2 uA/V (fast, -20 C, near 10 MHz) | at most 5 uA/V | extracted | supply |
-| Overload eye and errors | PRBS7 from 2 to 402 uA after the loop settles, -20 and 85 C | 414 mV, 0 (-20 C) | 191 mV, 0 (slow, -20 C) | at least 10 mV, no errors | extracted | overload |
+| Overload eye and errors | PRBS7 from 2 to 402 uA after the loop settles, -20 and 85 C | 414 mV, 0 (-20 C) | 193 mV, 0 (slow, -20 C) | at least 10 mV, no errors | extracted | overload |
 | Balancing loop phase margin | loop broken at the low-pass inputs, 12 uA mean, three temperatures | 87 deg | 86.6 deg (fast, 85 C) | at least 60 deg | extracted | loop |
 | Balancing loop phase margin at 250 uA | as above, 250 uA mean | 64 deg | 62.2 deg (fast, 85 C) | at least 60 deg | extracted | loop |
 | TIA loop phase margin | loop broken between pd and fbp, three temperatures | 30 deg | 27 deg (slow, -20 C) | recorded | extracted | loop |
@@ -138,7 +138,7 @@ These sweeps are too long for CI. They run once with `make records` (records/rec
 
 ### Crossed corners of the present design
 
-The rows below ran at the 16 crossings of records/crossed_corners.toml (ss, ff, sf and fs at 1.62 and 1.98 V with high and low resistance and capacitance), at -20, 27 and 85 C, with `signoff sim records/crossed.toml ac loop supply overload balance_range --corner ...` on the present design (extracted core, the other blocks schematic). The supply bench ran again once Md's source had its MIM. The rest of `make record-crossed` and `make record-crossed-sweeps` has not been run on it.
+The rows below ran at the 16 crossings of records/crossed_corners.toml (ss, ff, sf and fs at 1.62 and 1.98 V with high and low resistance and capacitance), at -20, 27 and 85 C, with `signoff sim records/crossed.toml ac loop supply overload balance_range --corner ...` on the present design (extracted core, the other blocks schematic). The supply bench ran again once Md's source had its MIM. In that run the overload bench settled on 16 patterns and the range sweep stepped 10 uA, against 12 patterns and 20 uA steps in CI. The rest of `make record-crossed` and `make record-crossed-sweeps` has not been run on it.
 
 | Figure | Worst over the crossings | Where | Worst in CI | Limit |
 |---|---|---|---|---|
@@ -146,7 +146,7 @@ The rows below ran at the 16 crossings of records/crossed_corners.toml (ss, ff, 
 | Balancing loop phase margin, 250 uA mean | 60.8 deg | fs, 1.98 V, high rc, 85 C | 62.2 deg | at least 60 deg |
 | Low cutoff, 250 uA mean | 1.06 MHz | fs, 1.98 V, low rc, 85 C | 1.00 MHz | at most 2 MHz |
 | Supply sensitivity, 1 to 500 MHz | 4.24 uA/V | ff, 1.98 V, low rc, -20 C | 4.24 uA/V | at most 5 uA/V |
-| Overload, PRBS7 from 2 to 402 uA | no errors at all 32 points, eye 191 mV | ss, 1.62 V, high rc, -20 C | 191 mV | no errors, at least 10 mV |
+| Overload, PRBS7 from 2 to 402 uA | no errors at all 32 points, eye 191 mV | ss, 1.62 V, high rc, -20 C | 193 mV | no errors, at least 10 mV |
 | Bandwidth, 12 uA mean | 0.722 GHz | ff, 1.62 V, high rc, 85 C | 0.751 GHz | at least 0.65 GHz |
 | Peaking, 12 uA mean | 2.19 dB | ss, 1.62 V, high rc, 85 C | 2.19 dB | at most 3 dB |
 | Mid-band transimpedance | 68.8 dBOhm | ff, 1.62 V, low rc, -20 C | 68.9 dBOhm | at least 60 dBOhm |

@@ -206,7 +206,7 @@ What failed: the overload bench (PRBS7 from 2 to 402 uA after the loop settles) 
 
 Cause: the followers' outputs rested about 0.15 V above vss at slow, so an overloaded zero clipped where the sinks left saturation, about 0.14 V below rest, while ones rose 0.3 to 0.55 V. The loop centres the mean of outp and outn, so it drove the balancing current to about 350 uA against the 202 uA mean. During zeros that pushed pd to 1.1 V and tia_p to 0.07 V, and the first one after a run of zeros came out below zero. The settling square wave of the bench hid part of this, because it left hold 20 to 70 mV below the level that the pattern holds it at. With the pattern itself settling the loop, slow still read 72 to 96 errors on the schematic core.
 
-Fix: each follower's gate is lifted about 0.25 V above its tia output by 15 uA from vbp into 20 kOhm, bypassed by 1 pF and trimmed by 338 kOhm to vss (Test-mode error from the buffer's gate lift, below). The outputs then rest 0.29 to 0.51 V above vss, an overloaded zero no longer clips at the sinks first, and the bench reads no errors and a 191 to 644 mV eye at every corner and both temperature ends (`signoff sim signoff/basepeak.toml overload`, extracted core, schematic buffer). The bench settles on 12 whole patterns, after which hold moves by 1.2 mV or less over the judged patterns. Attempts on the way:
+Fix: each follower's gate is lifted about 0.25 V above its tia output by 15 uA from vbp into 20 kOhm, bypassed by 1 pF and trimmed by 338 kOhm to vss (Test-mode error from the buffer's gate lift, below). The outputs then rest 0.29 to 0.51 V above vss, an overloaded zero no longer clips at the sinks first, and the bench reads no errors and a 193 to 644 mV eye at every corner and both temperature ends (`signoff sim signoff/basepeak.toml overload`, extracted core, schematic buffer). The bench settles on 12 whole patterns, after which hold moves by 1.2 mV or less over the judged patterns. Attempts on the way:
 
 - Clamps across RF (W 1, 2, 4 and 8 um, in both directions and in the zero direction only): the eye opened to 103 mV with W 8 in the zero direction, but it stayed off zero and errors remained. W 1 is kept for typical.
 - A limiter of two lvt diodes between the midpoints of the split low-pass resistors: no change, since the outputs' difference stays below its knee.
