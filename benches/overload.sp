@@ -7,7 +7,7 @@ vsupply vdd 0 {vdd}
 
 .control
 save outp outn xdut.xcore.xbalance_hold
-* the saved part starts eleven patterns before the judged ones, for the post's drift figures
+* the saved part starts eleven patterns before the loop is taken as settled, for the post's drift figures
 tran 2p 1.53u 0.1u 100p
 let vdiff = v(outp) - v(outn)
 let hold = v(xdut.xcore.xbalance_hold)

@@ -52,7 +52,7 @@ The drawn core (both TIA halves and balance_gm) is simulated from its extracted 
 | Sequencer setup and hold slack, 5% derate | 12.05 ns, 0.16 ns | at least 0 | slow and fast cells |
 | Sequencer routing violations | 0 | 0 | |
 
-Every row of the specification and every row of the project's own is met. Every planted fault is caught, including range cascodes entered at a fifth of their width, which the range row catches at slow, the buffer's gate-lift capacitors left out, which the bandwidth row catches, and followers at a tenth of their width, which the output common-mode row catches (0.16 V at slow and -20 C against 0.25 V). signoff/pending is empty.
+Every row of the specification and every row of the project's own is met. Every planted fault is caught, including range cascodes entered at a fifth of their width, which the range row catches at slow, the buffer's gate-lift capacitors left out, which the model's agreement row catches (565% at typical, the receiver falling to 0.14 GHz), and followers at a tenth of their width, which the output common-mode row catches (0.16 V at slow and -20 C against 0.25 V). signoff/pending is empty.
 
 The bandwidth at slow and 85 C, the low edge of the window, keeps 15% above the limit on the extraction. At fast and -20 C, the high edge, the first -3 dB crossing is 1.04 GHz. The extracted capacitance from pd and fbp to tia_p is 0.45 fF, of which about 0.3 fF comes from the contacts of the overload clamps, against the 2 fF allowed. pd and fbp couple to pdd and fbn by 0.80 fF and tia_p to tia_n by 1.80 fF, within the 1 and 2 fF budgets. At slow the peaking figure is the TIA's own peak near 0.6 GHz. At typical and fast the response rises at most 0.7 dB. At a 250 uA mean the response peaks by 2.5 to 3.0 dB and the bandwidth is 0.715 to 0.856 GHz (ac bench at imean = 250u), which no row judges. The range cascode runs slightly into triode there, so pd sees the capacitor on the range source's drain through it.
 

@@ -282,4 +282,4 @@ What failed: the planted fault that enters both buffer followers at a tenth of t
 
 Cause: with the gates lifted, the narrow followers run in strong inversion with room above the sinks at rest, so the outputs' pole stays near 2.5 GHz and the receiver loses only about 3% of its bandwidth at fast.
 
-Fix: the narrow followers' larger gate-source drop takes back most of the room that the lift gives the outputs, whose common mode falls from 0.289 to 0.164 V at slow and -20 C, and the overload bench then reads 53 and 16 errors at slow (eye -5.2 and 56 mV at -20 and 85 C). Naming overload_function for the fault caught it, but the fault reruns that bench at every corner two runs at a time, and CI took 25 min. A row of the project's own, output_common_mode, holds the outputs' rest level at 0.25 V or more at every corner and temperature from the short ac bench, and the fault names it. A second fault, the two gate-lift capacitors left out, guards the lift itself and is caught by the bandwidth row (0.14 GHz at typical).
+Fix: the narrow followers' larger gate-source drop takes back most of the room that the lift gives the outputs, whose common mode falls from 0.289 to 0.164 V at slow and -20 C, and the overload bench then reads 53 and 16 errors at slow (eye -5.2 and 56 mV at -20 and 85 C). Naming overload_function for the fault caught it, but the fault reruns that bench at every corner two runs at a time, and CI took 25 min. A row of the project's own, output_common_mode, holds the outputs' rest level at 0.25 V or more at every corner and temperature from the short ac bench, and the fault names it. A second fault, the two gate-lift capacitors left out, guards the lift itself and is caught by model_agreement (565% at typical, where the receiver falls to 0.14 GHz), so one circuit fault still moves a figure of the model.
