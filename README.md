@@ -62,7 +62,7 @@ The output offset at slow has a three sigma of 3.8 mV about its mean over the 40
 
 At the 16 crossed corners and three temperatures the range stays beyond 300 uA, the bandwidth at 0.722 GHz or more, the supply figure at 4.24 uA/V or less, the overload eye at 191 mV or more with no errors at all 32 points, and the balancing loop's phase margin at 250 uA at 60.8 deg or more (datasheet, Crossed corners of the present design). The rest of the crossed-corner records and the other records were run on earlier designs and have not been run again. The datasheet gives them as they were.
 
-CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the planted faults) took 13 min 8 s of wall time on 8 cores. It was not timed on 2 cores.
+CI (`.ci/run` on a fresh clone: pytest, then both configurations with the sequencer's flow and the planted faults) took 13 min 8 s and 14 min 57 s of wall time on 8 cores in two runs, the second with the gate-lift capacitor fault aimed at the model. It was not timed on 2 cores.
 
 ![eye at typical](doc/eye_typical.png) ![response over the corners](doc/response_corners.png)
 
